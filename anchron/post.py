@@ -1,0 +1,142 @@
+"""Post scripts of the benches: python3 -m anchron.post BENCH [FOLDER].
+
+Each reads what its deck wrote in the run folder ($SIGNOFF_DIR unless a
+folder is given) and prints the bench's figures as 'name = number'. A missing
+or garbled record raises, so the run fails rather than printing a zero.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from anchron import figures as fig
+from anchron.waves import MeasureError, read_wrdata
+
+PIN_CODES = (0, 7, 56, 63)
+BOUNDARY_CODES = (0, 7) + tuple(code for tap in range(1, 8)
+                                for code in (8 * tap - 1, 8 * tap))
+
+
+def log_figures(folder):
+    path = Path(folder) / "run.log"
+    try:
+        return fig.read_figures(path.read_text(errors="replace"))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def need(figures, name):
+    value = figures.get(name)
+    if value is None or value != value:
+        raise MeasureError(f"no figure {name}")
+    return value
+
+
+def fine(folder):
+    delays = fig.code_delays(log_figures(folder), range(8))
+    step = fig.fine_step(delays)
+    return {"step_ps": step,
+            "dnl_lsb": max(abs(d) for d in fig.fine_dnl(delays))}
+
+
+def boundary(folder):
+    figures = log_figures(folder)
+    delays = fig.code_delays(figures, BOUNDARY_CODES)
+    steps = fig.boundary_steps(delays)
+    lsb = fig.fine_step(delays)
+    result = {"lsb_ps": lsb, "step_min_lsb": min(steps),
+              "step_max_lsb": max(steps)}
+    for tap in ("t0", "t1"):
+        lags = [need(figures, f"lag_{tap}_{edge}_ps") for edge in ("rise", "fall")]
+        result[f"lag_{tap}_lsb"] = max(abs(lag) for lag in lags) / lsb
+    return result
+
+
+def pin(folder):
+    figures = log_figures(folder)
+    vdd, vddio = need(figures, "vdd_v"), need(figures, "vddio_v")
+    period = need(figures, "period_ns") * 1e-9
+    result = {"errors": 0}
+    # latency at the slow corners nears one period, so each pin edge gets two;
+    # edges are matched in order, so a lost or wrong-sense pad edge still counts
+    skews, overlaps = [], []
+    for code in PIN_CODES:
+        waves = read_wrdata(Path(folder) / f"pin_{code}.txt",
+                            ("pin", "pad", "gate_p", "gate_n"))
+        time, pin_wave = waves["pin"]
+        overlaps.append(fig.longest_overlap(
+            time, waves["gate_p"][1], waves["gate_n"][1], vddio) * 1e12)
+        errors, rising, falling = fig.pin_edges(
+            time, pin_wave, waves["pad"][1], vdd, vddio, 2 * period)
+        result["errors"] += errors
+        # the first edge of each sense starts from the operating point, not from a settled period
+        skews.append(fig.rise_fall(rising[1:], falling[1:]) * 1e12)
+        result[f"rise_fall_{code}_ps"] = skews[-1]
+    result["rise_fall_ps"] = max(skews)
+    result["overlap_ps"] = max(overlaps)
+    for name, unit in (("core", "mw"), ("io", "mw")):
+        result[f"{name}_{unit}"] = max(
+            need(figures, f"{name}_{code}_{unit}") for code in PIN_CODES)
+    return result
+
+
+def ring(folder):
+    figures = log_figures(folder)
+    vdd, vddio = need(figures, "vdd_v"), need(figures, "vddio_v")
+    names = ("ring_en", "f0", "fine_out", "divided", "pad")
+    waves = read_wrdata(Path(folder) / "ring.txt", names)
+    time = waves["ring_en"][0]
+    level = vdd / 2
+
+    enable = fig.crossings(time, waves["ring_en"][1], level, 1)
+    disable = fig.crossings(time, waves["ring_en"][1], level, -1)
+    fine_seven = fig.crossings(time, waves["f0"][1], level, 1)
+    if len(enable) != 1 or len(disable) != 1:
+        raise MeasureError("ring_en must rise and fall once")
+    fine_seven = fine_seven[(fine_seven > enable[0]) & (fine_seven < disable[0])]
+    if len(fine_seven) != 1:
+        raise MeasureError("the fine code must step to 7 once inside the ring window")
+    on, switch, off = enable[0], fine_seven[0], disable[0]
+
+    out = waves["fine_out"][1]
+    period_0 = fig.ring_period(time, out, level, on, switch)
+    period_7 = fig.ring_period(time, out, level, switch, off)
+    delays = fig.code_delays(figures, (56, 63))
+    direct = (delays[63] - delays[56]) / 7 * 1e-12
+    return {
+        "p0_ns": period_0 * 1e9,
+        "p7_ns": period_7 * 1e9,
+        "divided_ratio": fig.edge_ratio(time, out, waves["divided"][1], level, on, off),
+        "direct_step_ps": direct * 1e12,
+        "ring_step_ps": (period_7 - period_0) / 14 * 1e12,
+        "step_error_pct": fig.step_error_pct(period_0, period_7, direct),
+        "start_ns": fig.ring_start(time, out, level, on) * 1e9,
+        "pad_low_ns": fig.time_below(time, waves["pad"][1], 0.9 * vddio,
+                                     on, time[-1]) * 1e9,
+    }
+
+
+BENCHES = {"fine": fine, "boundary": boundary, "pin": pin, "ring": ring}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m anchron.post {{{','.join(BENCHES)}}} [FOLDER]",
+              file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("anchron.post: no run folder (SIGNOFF_DIR is unset)", file=sys.stderr)
+        return 2
+    try:
+        result = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"anchron.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,65 @@
+Anchron boundary bench: input buffer to fine line, level shifter as load, codes 0, 7 and each coarse boundary
+.param code=0
+.csparam vmid={vdd/2}
+
+Vdd vdd 0 {vdd}
+Vddio vddio 0 {vddio}
+Vsource source 0 pulse(0 {vdd} 100p 50p 50p 3.95n 8n)
+Rsource source in 50
+
+* static code and mode pins
+Vc0 c0 0 {vdd*(code-2*floor(code/2))}
+Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vc5 c5 0 {vdd*floor(code/32)}
+
+* path as in the top level, up to the level shifter
+Xinbuf in pin_buf vdd 0 anchron_inbuf
+Xselect pin_buf fine_out vdd 0 line_in ring_clk vdd 0 anchron_select
+Xsplitter line_in a_in b_in vdd 0 anchron_splitter
+Xcoarse a_in b_in t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 anchron_coarse
+Xtapmux t0 t1 t2 t3 t4 t5 t6 t7 c3 c4 c5 mux_out vdd 0 anchron_tapmux
+Xfine mux_out fine_out c0 c1 c2 vdd 0 anchron_fine
+Cw_fb fine_out 0 8f
+Xls fine_out vdd out_p out_n vdd 0 vddio 0 anchron_ls
+Cout_p out_p 0 10f
+Cout_n out_n 0 10f
+
+.save v(in) v(fine_out) v(t0) v(t1) v(xcoarse.a7) v(xcoarse.b6)
+
+.control
+foreach code 0 7 8 15 16 23 24 31 32 39 40 47 48 55 56
+  alterparam code = $code
+  reset
+  tran 10p 8n
+  meas tran rise_{$code} trig v(in) val=$&vmid rise=1 targ v(fine_out) val=$&vmid fall=1
+  meas tran fall_{$code} trig v(in) val=$&vmid fall=1 targ v(fine_out) val=$&vmid rise=1
+  let rise_ps = rise_{$code} * 1e12
+  let fall_ps = fall_{$code} * 1e12
+  echo "rise_{$code}_ps = $&rise_ps"
+  echo "fall_{$code}_ps = $&fall_ps"
+  if $code = 0
+
+    * A-to-B lag: B node minus A node of the same stage, t0 on A6 and t1 on B7
+    meas tran a0_rise when v(t0)=$&vmid rise=1
+    meas tran b0_rise when v(xcoarse.b6)=$&vmid fall=1
+    meas tran a0_fall when v(t0)=$&vmid fall=1
+    meas tran b0_fall when v(xcoarse.b6)=$&vmid rise=1
+    meas tran a1_rise when v(xcoarse.a7)=$&vmid fall=1
+    meas tran b1_rise when v(t1)=$&vmid rise=1
+    meas tran a1_fall when v(xcoarse.a7)=$&vmid rise=1
+    meas tran b1_fall when v(t1)=$&vmid fall=1
+    let lag = (b0_rise - a0_rise) * 1e12
+    echo "lag_t0_rise_ps = $&lag"
+    let lag = (b0_fall - a0_fall) * 1e12
+    echo "lag_t0_fall_ps = $&lag"
+    let lag = (b1_rise - a1_rise) * 1e12
+    echo "lag_t1_rise_ps = $&lag"
+    let lag = (b1_fall - a1_fall) * 1e12
+    echo "lag_t1_fall_ps = $&lag"
+  end
+end
+.endc
+.end
