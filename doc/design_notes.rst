@@ -29,3 +29,6 @@ Shifter skew
 
 Bench pitfalls
   ngspice caps its time step at the print step, so ``tran 2p 27n`` ran the pin bench at 4 minutes a code. ``tran 20p`` took 1.25 minutes. In a control loop ``$code.txt`` reads as a variable named ``code.txt``, and ``{$code}`` is needed. The first edge after the operating point is 48 ps late at the pad, so each delay is measured after a settled period.
+
+Operating point lost at ss_cold
+  At ss_cold the pin and ring benches found no operating point. Gmin and source stepping failed, and the transient fallback stopped with a time step too small. At ss_hot three boundary codes and the ring bench only reached an operating point through the transient fallback. Removing blocks one at a time at ss_cold showed that the coarse line alone caused it. Each coarse stage carries a disabled slow cell as a load dummy, whose inner nodes between the enable and input pairs are held only by off devices. We take it that ngspice's default sparse solver cannot pivot on such nodes, because both cures below act on exactly that. A shunt of 1 Tohm from every node (``rshunt``) cured it, and so did the KLU solver with the circuit unchanged. Every simulation now uses KLU, which also halves the run time of the fine bench (15 s against 27 s at tt).

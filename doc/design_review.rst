@@ -65,5 +65,5 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - 11
      - The planned 1.0 to 4.0 ns plausibility window accepts a three-edge ring at ss_hot and rejects a good slow ring.
      - medium
-     - Set the bounds from the ring's ff_cold P0 and ss_hot P7 with margin, above a third of the slowest period. The ring is already 3.2 ns at tt on the schematic.
+     - Set the bounds from the ring's fastest P0 and slowest P7 with margin, and keep the lower bound above a third of the slowest period. On the schematic (ring bench, all four corners) P0 is 2.13 ns at ff_cold and P7 is 5.30 ns at ss_cold, so a third of the slowest period is 1.77 ns.
      - ring bench prints P0 and P7 at every corner; the logic bench (not built)

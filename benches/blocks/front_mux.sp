@@ -32,7 +32,7 @@ XM t0 t1 t2 t3 t4 t5 t6 t7 c3 c4 c5 mux vddm 0 anchron_tapmux
 XL mux fine_out 0 0 0 vddl 0 anchron_fine
 
 .save v(in) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(mux)
-.tran 5p 4.5n
+.tran 5p 6n
 
 .control
 * code 0

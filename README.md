@@ -21,28 +21,27 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is extracted yet, and the model is not built). Each names the `signoff sim` bench and corner that made it. The tap mux gained its output buffer after these tt runs, so they will move when the benches run again.
+Every figure below is from a schematic simulation, with estimated wire loads and junction areas. No layout is extracted yet, and the model is not built. The corner columns come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits, and the sweep row from its `sweep` bench at tt.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| pad edges missed at 200 MHz, code 63 | 0 | 0 | pin, tt |
-| rise minus fall at the pad, code 63 | 24 ps | 80 ps | pin, tt |
-| core power at 200 MHz, code 63 | 0.385 mW | 0.6 mW | pin, tt |
-| I/O power at 200 MHz, code 63 | 15.6 mW | reported | pin, tt |
-| latency, pin to pad, code 63 | 2.75 ns | | pin, tt |
-| fine step | 6.39 ps | 1.5 to 12 ps | fine, tt |
-| fine step | 10.49 ps | 1.5 to 12 ps | fine, ss_hot |
-| fine step | 4.12 ps | 1.5 to 12 ps | fine, ff_cold |
-| worst fine DNL, 20 mismatch samples | 1.15 LSB | 0.6 LSB | fine, tt (before the tap-mux buffer) |
-| boundary step, smallest and largest | 2.10 and 2.18 LSB | 0.2 to 1.8 LSB | boundary, tt |
-| A-to-B lag at t0 and t1 | 1.34 ps (0.2 LSB) | | boundary, tt |
-| ring periods P0 and P7 | 3.20 and 3.28 ns | | ring, tt |
-| ring step against direct step | 0.48 % | 5 % | ring, tt |
-| ring start | 4.8 ns | 10 ns | ring, tt |
-| pad below 90 % during self-test and exit | 0 ns | 0 | ring, tt |
-| smallest step of the 64-code sweep | 5.49 ps | at least 0 | sweep, tt |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 |
+| fine step (ps) | 1.5 to 12 | 5.99 | 9.73 | 11.22 | 3.89 |
+| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.77 | 0.76 | 0.82 | 0.86 |
+| boundary step, smallest (LSB) | at least 0.2 | 2.68 | 2.27 | 1.50 | 3.07 |
+| boundary step, largest (LSB) | at most 1.8 | 2.76 | 2.36 | 1.56 | 3.14 |
+| largest A-to-B lag at t0 and t1 (ps) | | 1.34 | 3.39 | 3.95 | 0.92 |
+| rise minus fall at the pad, worst code (ps) | 80 | 1.6 | 63.3 | 32.9 | 20.4 |
+| core power at 200 MHz (mW) | 0.6 at tt | 0.390 | 0.299 | 0.290 | 0.507 |
+| I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | 18.4 | 18.9 |
+| ring period P0 (ns) | | 3.20 | 5.07 | 5.16 | 2.13 |
+| ring period P7 (ns) | | 3.28 | 5.21 | 5.30 | 2.19 |
+| ring step against direct step (%) | 5 | 0.39 | 0.46 | 0.06 | 0.42 |
+| ring start (ns) | 10 | 4.8 | 7.6 | 7.7 | 3.2 |
+| pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 |
+| smallest step of the 64-code sweep (ps) | at least 0 | 5.49 | | | |
 
-Open rows and parts not yet built are listed in `signoff/pending`, which CI prints.
+The fine step's mismatch sigma is 0.51 ps at tt (stretch limit 0.5 ps). The sweep puts the whole path from pin to pad at 2.31 ns for code 0 at tt. The fine DNL and the largest boundary step miss their limits at every corner, and both stand in `signoff/pending` with their causes, which CI prints with the rest of the open rows and the parts not yet built.
 
 ## Running it
 
@@ -68,14 +67,14 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 
 ## CI time
 
-Measured with `signoff sim` at tt on this machine, one ngspice thread a run.
+Measured with `signoff sim` on this machine, one ngspice thread a run, with the KLU solver.
 
 | bench | runs in CI | CPU time of one run |
 |---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 27 s |
-| boundary | 4 | 6.1 min |
-| pin | 4 | 5 min (1.25 min a code) |
-| ring | 4 | 8.8 min |
-| sweep | 1 (tt) | 28.6 min in four processes, 7.5 min wall |
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 15 s (tt) |
+| boundary | 4 | 2.4 min (ss_hot) |
+| pin | 4 | 1.5 min (ss_cold) |
+| ring | 4 | 3.6 min (ss_hot) |
+| sweep | 1 (tt) | 6.9 min in four processes, 1.9 min wall |
 
-That is about 140 CPU-minutes, or roughly 20 to 25 minutes on 8 cores. The slow corners run longer than tt, which was not measured yet.
+That is about 60 CPU-minutes, or roughly 10 minutes on 8 cores. The `minutes` of the sweep is set to 6, three times its measured wall time.
