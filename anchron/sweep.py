@@ -1,7 +1,8 @@
 """Whole-circuit sweep over the 64 codes: python3 -m anchron.sweep.
 
-A command bench of signoff. Each code gets one rising and one falling pin
-edge, and the pad is run to 90 % of its swing only. The codes are split over
+A command bench of signoff. Each code gets two periods of the pin, and the
+second rising and falling edges are measured, because the first ones still
+carry the operating point's charge on the disabled cells' inner nodes. The codes are split over
 a few ngspice processes of one thread each, all on the corner's header and
 netlist, and the delays land in sweep.csv in the run folder.
 """
@@ -28,7 +29,7 @@ DECK = """Anchron sweep, codes {first} to {last}
 
 Vdd vdd 0 {{vdd}}
 Vddio vddio 0 {{vddio}}
-Vsource source 0 pulse(0 {{vdd}} 100p 50p 50p {high}n 20n)
+Vsource source 0 pulse(0 {{vdd}} 100p 50p 50p {high}n {period}n)
 Rsource source in 50
 
 Vc0 c0 0 {{vdd*(code-2*floor(code/2))}}
@@ -51,8 +52,8 @@ foreach code {codes}
   alterparam code = $code
   reset
   tran 20p {stop}n
-  meas tran rise_{{$code}} trig v(in) val=$&vmid rise=1 targ v(pad) val=$&vpad rise=1
-  meas tran fall_{{$code}} trig v(in) val=$&vmid fall=1 targ v(pad) val=$&vpad fall=1
+  meas tran rise_{{$code}} trig v(in) val=$&vmid rise=2 targ v(pad) val=$&vpad rise=2
+  meas tran fall_{{$code}} trig v(in) val=$&vmid fall=2 targ v(pad) val=$&vpad fall=2
   let rise_ps = rise_{{$code}} * 1e12
   let fall_ps = fall_{{$code}} * 1e12
   echo "rise_{{$code}}_ps = $&rise_ps"
@@ -79,16 +80,17 @@ def main():
         return 2
     top = Path("cells/anchron.spice").resolve()
 
-    # the pin rises at 0.1 ns and falls half a slot later; the pad must reach
-    # 90 % of vddio in each half, so the slot is set from the slow corners' latency
-    high, stop = 3.5, 7.2
+    # the pad must reach 90 % of vddio in each half period, so the period is
+    # set from the slow corners' latency
+    high, period = 3.5, 7.2
+    stop = 2 * period
     runs = []
     for part in chunks(CODES, PROCESSES):
         deck = folder / f"sweep_{part[0]:02d}.sp"
         deck.write_text(DECK.format(
             first=part[0], last=part[-1], header=header, netlist=netlist,
             top=top, codes=" ".join(str(code) for code in part),
-            high=high, stop=stop))
+            high=high, period=period, stop=stop))
         log = open(folder / f"sweep_{part[0]:02d}.log", "w")
         runs.append((deck, log, subprocess.Popen(
             ["ngspice", "-b", deck.name], cwd=folder, stdout=log,

@@ -4,7 +4,7 @@ Anchron boundary bench: input buffer to fine line, level shifter as load, codes 
 
 Vdd vdd 0 {vdd}
 Vddio vddio 0 {vddio}
-Vsource source 0 pulse(0 {vdd} 100p 50p 50p 3.95n 8n)
+Vsource source 0 pulse(0 {vdd} 100p 50p 50p 2.95n 6n)
 Rsource source in 50
 
 * static code and mode pins
@@ -33,9 +33,12 @@ Cout_n out_n 0 10f
 foreach code 0 7 8 15 16 23 24 31 32 39 40 47 48 55 56
   alterparam code = $code
   reset
-  tran 10p 8n
-  meas tran rise_{$code} trig v(in) val=$&vmid rise=1 targ v(fine_out) val=$&vmid fall=1
-  meas tran fall_{$code} trig v(in) val=$&vmid fall=1 targ v(fine_out) val=$&vmid rise=1
+
+  * the second period is measured: the first edges still carry the operating
+  * point's charge on the floating inner nodes of the disabled cells
+  tran 10p 12.2n
+  meas tran rise_{$code} trig v(in) val=$&vmid rise=2 targ v(fine_out) val=$&vmid fall=2
+  meas tran fall_{$code} trig v(in) val=$&vmid fall=2 targ v(fine_out) val=$&vmid rise=2
   let rise_ps = rise_{$code} * 1e12
   let fall_ps = fall_{$code} * 1e12
   echo "rise_{$code}_ps = $&rise_ps"
@@ -43,14 +46,14 @@ foreach code 0 7 8 15 16 23 24 31 32 39 40 47 48 55 56
   if $code = 0
 
     * A-to-B lag: B node minus A node of the same stage, t0 on A6 and t1 on B7
-    meas tran a0_rise when v(t0)=$&vmid rise=1
-    meas tran b0_rise when v(xcoarse.b6)=$&vmid fall=1
-    meas tran a0_fall when v(t0)=$&vmid fall=1
-    meas tran b0_fall when v(xcoarse.b6)=$&vmid rise=1
-    meas tran a1_rise when v(xcoarse.a7)=$&vmid fall=1
-    meas tran b1_rise when v(t1)=$&vmid rise=1
-    meas tran a1_fall when v(xcoarse.a7)=$&vmid rise=1
-    meas tran b1_fall when v(t1)=$&vmid fall=1
+    meas tran a0_rise when v(t0)=$&vmid rise=2
+    meas tran b0_rise when v(xcoarse.b6)=$&vmid fall=2
+    meas tran a0_fall when v(t0)=$&vmid fall=2
+    meas tran b0_fall when v(xcoarse.b6)=$&vmid rise=2
+    meas tran a1_rise when v(xcoarse.a7)=$&vmid fall=2
+    meas tran b1_rise when v(t1)=$&vmid rise=2
+    meas tran a1_fall when v(xcoarse.a7)=$&vmid rise=2
+    meas tran b1_fall when v(t1)=$&vmid fall=2
     let lag = (b0_rise - a0_rise) * 1e12
     echo "lag_t0_rise_ps = $&lag"
     let lag = (b0_fall - a0_fall) * 1e12

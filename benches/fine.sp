@@ -37,9 +37,12 @@ while code < 8
   alterparam fb1 = $&b1
   alterparam fb2 = $&b2
   reset
-  tran 10p 3n
-  meas tran tr{$&code} trig v(in) val=$&vmid rise=1 targ v(fout) val=$&vmid fall=1
-  meas tran tf{$&code} trig v(in) val=$&vmid fall=1 targ v(fout) val=$&vmid rise=1
+
+  * the second period is measured: the first edges still carry the operating
+  * point's charge on the floating inner nodes of the disabled cells
+  tran 10p 7n
+  meas tran tr{$&code} trig v(in) val=$&vmid rise=2 targ v(fout) val=$&vmid fall=2
+  meas tran tf{$&code} trig v(in) val=$&vmid fall=2 targ v(fout) val=$&vmid rise=2
   let rise_ps = tr{$&code} * 1e12
   let fall_ps = tf{$&code} * 1e12
   echo "rise_{$&code}_ps = $&rise_ps"
