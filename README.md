@@ -26,22 +26,22 @@ Every figure below is from a schematic simulation, with estimated wire loads and
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 |
-| fine step (ps) | 1.5 to 12 | 5.99 | 9.73 | 11.22 | 3.89 |
-| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.77 | 0.76 | 0.82 | 0.86 |
-| boundary step, smallest (LSB) | at least 0.2 | 2.68 | 2.27 | 1.50 | 3.07 |
-| boundary step, largest (LSB) | at most 1.8 | 2.76 | 2.36 | 1.56 | 3.14 |
-| largest A-to-B lag at t0 and t1 (ps) | | 1.34 | 3.39 | 3.95 | 0.92 |
+| fine step (ps) | 1.5 to 12 | 5.72 | 9.30 | 9.62 | 3.76 |
+| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.78 | 0.77 | 0.77 | 0.85 |
+| boundary step, smallest (LSB) | at least 0.2 | 2.98 | 2.55 | 2.32 | 3.34 |
+| boundary step, largest (LSB) | at most 1.8 | 3.06 | 2.65 | 2.42 | 3.43 |
+| largest A-to-B lag at t0 and t1 (ps) | | 1.68 | 3.71 | 4.35 | 1.08 |
 | rise minus fall at the pad, worst code (ps) | 80 | 1.6 | 63.3 | 32.9 | 20.4 |
 | core power at 200 MHz (mW) | 0.6 at tt | 0.390 | 0.299 | 0.290 | 0.507 |
 | I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | 18.4 | 18.9 |
 | ring period P0 (ns) | | 3.20 | 5.07 | 5.16 | 2.13 |
 | ring period P7 (ns) | | 3.28 | 5.21 | 5.30 | 2.19 |
-| ring step against direct step (%) | 5 | 0.39 | 0.46 | 0.06 | 0.42 |
+| ring step against direct step (%) | 5 | 0.39 | 0.46 | 0.03 | 0.42 |
 | ring start (ns) | 10 | 4.8 | 7.6 | 7.7 | 3.2 |
 | pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 |
-| smallest step of the 64-code sweep (ps) | at least 0 | 5.49 | | | |
+| smallest step of the 64-code sweep (ps) | at least 0 | 4.72 | | | |
 
-The fine step's mismatch sigma is 0.51 ps at tt (stretch limit 0.5 ps). The sweep puts the whole path from pin to pad at 2.31 ns for code 0 at tt. The fine DNL and the largest boundary step miss their limits at every corner, and both stand in `signoff/pending` with their causes, which CI prints with the rest of the open rows and the parts not yet built.
+The fine step's mismatch sigma is 0.50 ps at tt (stretch limit 0.5 ps). The sweep puts the whole path from pin to pad at 2.29 ns for code 0 at tt. The fine, boundary and sweep figures are read from the second period of the input, because the first edges after the operating point still carry its charge on floating inner nodes (see the design notes). The fine DNL and the largest boundary step miss their limits at every corner, and both stand in `signoff/pending` with their causes, which CI prints with the rest of the open rows and the parts not yet built.
 
 ## Running it
 
@@ -71,10 +71,10 @@ Measured with `signoff sim` on this machine, one ngspice thread a run, with the 
 
 | bench | runs in CI | CPU time of one run |
 |---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 15 s (tt) |
-| boundary | 4 | 2.4 min (ss_hot) |
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 30 s (tt) |
+| boundary | 4 | 5.3 min (ss_cold) |
 | pin | 4 | 1.5 min (ss_cold) |
 | ring | 4 | 3.6 min (ss_hot) |
-| sweep | 1 (tt) | 6.9 min in four processes, 1.9 min wall |
+| sweep | 1 (tt) | 17.3 min in four processes, 4.5 min wall |
 
-That is about 60 CPU-minutes, or roughly 10 minutes on 8 cores. The `minutes` of the sweep is set to 6, three times its measured wall time.
+A whole `.ci/run` on a clean clone took 12.9 minutes on 8 cores (97 CPU-minutes). The `minutes` of the sweep is set to 15, three times its measured wall time.
