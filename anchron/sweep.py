@@ -2,9 +2,10 @@
 
 A command bench of signoff. Each code gets two periods of the pin, and the
 second rising and falling edges are measured, because the first ones still
-carry the operating point's charge on the disabled cells' inner nodes. The codes are split over
-a few ngspice processes of one thread each, all on the corner's header and
-netlist, and the delays land in sweep.csv in the run folder.
+carry the operating point's charge on the disabled cells' inner nodes. The
+codes are split over a few ngspice processes of one thread each, all on the
+corner's header and netlist, and the delays land in sweep.csv in the run
+folder.
 """
 
 import os

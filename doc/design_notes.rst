@@ -31,7 +31,7 @@ Bench pitfalls
   ngspice caps its time step at the print step, so ``tran 2p 27n`` ran the pin bench at 4 minutes a code. ``tran 20p`` took 1.25 minutes. In a control loop ``$code.txt`` reads as a variable named ``code.txt``, and ``{$code}`` is needed. The first edge after the operating point is 48 ps late at the pad, so each delay is measured after a settled period.
 
 Operating point lost at ss_cold
-  At ss_cold the pin and ring benches found no operating point. Gmin and source stepping failed, and the transient fallback stopped with a time step too small. At ss_hot three boundary codes and the ring bench only reached an operating point through the transient fallback. Removing blocks one at a time at ss_cold showed that the coarse line alone caused it. Each coarse stage carries a disabled slow cell as a load dummy, whose inner nodes between the enable and input pairs are held only by off devices. We take it that ngspice's default sparse solver cannot pivot on such nodes, because both cures below act on exactly that. A shunt of 1 Tohm from every node (``rshunt``) cured it, and so did the KLU solver with the circuit unchanged. Every simulation now uses KLU, which also halves the run time of the fine bench (15 s against 27 s at tt).
+  At ss_cold the pin and ring benches found no operating point. Gmin and source stepping failed, and the transient fallback stopped with a time step too small. At ss_hot three boundary codes and the ring bench only reached an operating point through the transient fallback. Removing blocks one at a time at ss_cold showed that the coarse line alone caused it. Each coarse stage carries a disabled slow cell as a load dummy, whose inner nodes between the enable and input pairs are held only by off devices. We take it that ngspice's default sparse solver cannot pivot on such nodes, because both cures below act on exactly that. A shunt of 1 Tohm from every node (``rshunt``) cured ss_cold, but a whole ``signoff run`` with it still needed the fallback at ss_hot. The KLU solver, with the circuit unchanged, converged directly at every corner in the next whole run. Every simulation now uses KLU, which also halved the run time of the fine bench at tt (15 s against 27 s, while it still measured one period).
 
 Fine step read from the first edge
-  Changing the solver moved the fine step at ss_cold from 11.22 to 10.24 ps, with the circuit unchanged. The fine, boundary and sweep benches measured the first edges after the operating point, and those edges still carry whatever charge the operating point left on the floating inner nodes of the disabled slow cells, which the solver settles differently. From the second period on, those nodes hold the levels of the previous edge, and a third period gives the same delays as the second within 0.05 ps. The three benches now measure the second period. At tt this moved the fine step from 5.99 to 5.72 ps, and at ss_cold from 10.24 to 9.62 ps.
+  Changing the solver moved the fine step at ss_cold from 11.22 to 10.24 ps in the whole ``signoff run``, with the circuit unchanged. The fine, boundary and sweep benches measured the first edges after the operating point, and those edges still carry whatever charge the operating point left on the floating inner nodes of the disabled slow cells, which the solver settles differently. From the second period on, those nodes hold the levels of the previous edge, and a third period gives the same delays as the second within 0.05 ps (fine bench at tt). The three benches now measure the second period. In the fine bench (``signoff sim``, schematic) this moved the step at tt from 5.99 to 5.72 ps, and at ss_cold from 10.24 to 9.62 ps. The pin and ring benches already measured after a warm-up period (see Bench pitfalls).

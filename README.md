@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-Every figure below is from a schematic simulation, with estimated wire loads and junction areas. No layout is extracted yet, and the model is not built. The corner columns come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits, and the sweep row from its `sweep` bench at tt.
+Every figure below is from a schematic simulation, with estimated wire loads and junction areas. No layout is extracted yet, and the model is not built. The corner columns come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits, run by `.ci/run` on a clean clone, and the sweep row from its `sweep` bench at tt.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -77,4 +77,4 @@ Measured with `signoff sim` on this machine, one ngspice thread a run, with the 
 | ring | 4 | 3.6 min (ss_hot) |
 | sweep | 1 (tt) | 17.3 min in four processes, 4.5 min wall |
 
-A whole `.ci/run` on a clean clone took 12.9 minutes on 8 cores (97 CPU-minutes). The `minutes` of the sweep is set to 15, three times its measured wall time.
+A whole `.ci/run` on a clean clone took 13.1 minutes on 8 cores (100 CPU-minutes). The `minutes` of the sweep is set to 15, three times its measured wall time.
