@@ -2,6 +2,8 @@
 .subckt anchron_fine in out f0 f1 f2 vdd vss
 
 * stage k selects its slow cell when the code exceeds k
+* The code pins are static, so the decoder is near minimum size; series stacks are
+* widened by their depth to keep every gate's drive alike.
 * gate outputs d0..d6 are low when stage k is slow
 * d0 = nor3(f0 f1 f2)
 XD0P1 d0a f0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
@@ -52,6 +54,8 @@ XD6N2 d6a f1 d6b vss sg13_lv_nmos w=1.26u l=0.13u ng=1
 XD6N3 d6b f0 vss vss sg13_lv_nmos w=1.26u l=0.13u ng=1
 
 * enable buffers: s<k> high selects the slow cell, sb<k> is its complement
+* Each line carries about 23 um of enable gate. The code changes only while the input
+* is still, so a slow edge here costs nothing.
 XS0P s0 d0 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
 XS0N s0 d0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 XB0P sb0 s0 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1

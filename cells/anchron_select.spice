@@ -1,6 +1,7 @@
 * Anchron input select
 .subckt anchron_select pin fb pin_en ring_en out ring_clk vdd vss
 * pin gate
+* 1.6 um pairs, the stacked nmos as wide as the pmos to balance the NAND's rise and fall
 XMP1 n1 pin vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
 XMP2 n1 pin_en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
 XMN1 n1 pin s1 vss sg13_lv_nmos w=1.6u l=0.13u ng=2
@@ -13,6 +14,8 @@ XMN3 n2 fb s2 vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 XMN4 s2 ring_en vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 
 * output gate
+* 4 um: drives the splitter's gate and inverter (about 6 um of gate) with a sharp edge,
+* so both chains start alike
 XMP5 out n1 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=2
 XMP6 out n2 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=2
 XMN5 out n1 s3 vss sg13_lv_nmos w=4.0u l=0.13u ng=2
