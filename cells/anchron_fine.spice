@@ -54,7 +54,7 @@ XD6N2 d6a f1 d6b vss sg13_lv_nmos w=1.26u l=0.13u ng=1
 XD6N3 d6b f0 vss vss sg13_lv_nmos w=1.26u l=0.13u ng=1
 
 * enable buffers: s<k> high selects the slow cell, sb<k> is its complement
-* Each line carries about 23 um of enable gate. The code changes only while the input
+* Each line carries about 34 um of enable gate. The code changes only while the input
 * is still, so a slow edge here costs nothing.
 XS0P s0 d0 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
 XS0N s0 d0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1

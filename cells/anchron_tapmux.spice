@@ -125,9 +125,12 @@ Cwbus bus vss 8f
 * output stage
 * The taps are kept small to spare the coarse nodes, so the bus edge is slow.
 * Two inverters restore a fast-cell edge at the fine line, or its first step comes out long.
-* nmos nearly as wide as the pmos: the low threshold evens out rise and fall on the slow bus
-XMB1P bus_b bus vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
-XMB1N bus_b bus vss vss sg13_lv_nmos w=0.7u l=0.13u ng=2
+* On the slow bus the first inverter's threshold trims rise against fall for the whole
+* path. A high threshold (pmos-heavy) lets the pin's rising edge through early and holds
+* its falling edge back, which offsets the shifter and driver at ss_hot. At 1.4/0.5 um
+* the pad's rise minus fall ran from +11 ps at ss_hot to -41 ps at ff_cold.
+XMB1P bus_b bus vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=2
+XMB1N bus_b bus vss vss sg13_lv_nmos w=0.55u l=0.13u ng=2
 XMB2P out bus_b vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 XMB2N out bus_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 

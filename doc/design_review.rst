@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan, and cases 12 to 17 from a review of the first-cut schematic, which simulated it outside CI at the locked and crossing corners, with another mismatch draw, idle benches and a ten-stage cell chain.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,33 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - medium
      - Set the bounds from the ring's fastest P0 and slowest P7 with margin, and keep the lower bound above a third of the slowest period. On the schematic (ring bench, all four corners) P0 is 2.13 ns at ff_cold and P7 is 5.30 ns at ss_cold, so a third of the slowest period is 1.77 ns.
      - ring bench prints P0 and P7 at every corner; the logic bench (not built)
+   * - 12
+     - The delay depended on the input's history. At code 36 an edge after 200 ns of idle reached the pad 20.5 ps late at tt and 51.5 ps late at ss_hot (3.6 and 5.5 LSB). Each line stage's disabled cell kept floating inner nodes between its enable and input pairs, which shared charge with the output and leaked while the line idled. The tap mux taps, with the enable pair on the output, kept a floating inner node too.
+     - high
+     - A weak always-on device (0.15/0.5 um) across each enable device of both line cells, and a cure in the tap mux that puts no always-on path on the bus. Project row idle_error, at most 0.5 LSB at every corner.
+     - idle bench at every corner, codes 0 and 56; a 5 us idle run (``make idle-long``); planted fault that removes the keepers from the line cells
+   * - 13
+     - The fine, boundary and sweep benches measured only the second period of the input, which hid case 12.
+     - medium
+     - The locked rows keep their settled measurement, and the idle bench measures the first edge after an idle of each sense.
+     - idle bench
+   * - 14
+     - The coarse step was 9.4 to 10.4 fine steps against 7.2 to 8.8, so both boundary rows failed. The slow cell's fingers were 8/9 as wide as the fast cell's, and the narrow fingers moved the slow-to-fast ratio by 13 % between ff_cold and ss_cold.
+     - high
+     - Slow and fast cells of seven and eight equal fingers, couplers at a tenth of a fast cell, and the splitter's inverter sized for no lag at ss.
+     - boundary bench at all four corners
+   * - 15
+     - Fine DNL under mismatch reached 0.85 LSB (12 of 80 runs outside 0.6).
+     - high
+     - Input pairs at L = 0.15 um, because the kit's size-independent 2 nm sigma on L dominates the step's mismatch. A smaller coarse-to-fine ratio (case 14) helps as well.
+     - fine bench, 20 samples at every corner
+   * - 16
+     - Extraction moves the coarse-to-fine ratio. 1 fF more on an extracted fine node of about 20 fF moves it by 5 %.
+     - high
+     - The fine line is extracted first, and the coarse nodes are given the extracted fine node's wiring load before the coarse line is frozen. The boundary rows are met with the fine line extracted.
+     - boundary bench with the layout of anchron_fine, four corners
+   * - 17
+     - The input buffer, select, splitter and both decoders had no reason beside their sizes.
+     - low
+     - Reasons added.
+     - reading the netlists
