@@ -35,3 +35,15 @@ Operating point lost at ss_cold
 
 Fine step read from the first edge
   Changing the solver moved the fine step at ss_cold from 11.22 to 10.24 ps in the whole ``signoff run``, with the circuit unchanged. The fine, boundary and sweep benches measured the first edges after the operating point, and those edges still carry whatever charge the operating point left on the floating inner nodes of the disabled slow cells, which the solver settles differently. From the second period on, those nodes hold the levels of the previous edge, and a third period gives the same delays as the second within 0.05 ps (fine bench at tt). The three benches now measure the second period. In the fine bench (``signoff sim``, schematic) this moved the step at tt from 5.99 to 5.72 ps, and at ss_cold from 10.24 to 9.62 ps. The pin and ring benches already measured after a warm-up period (see Bench pitfalls).
+
+Delay after an idle
+  On the first cut an edge after 200 ns of idle reached the pad 20.5 ps late at tt and 51.5 ps late at ss_hot. A line stage's disabled cell has inner nodes between its enable and input pairs that no device holds. They shared charge with the stage output on every edge and leaked to another level while the line idled, so the delay depended on how long the input had been still. The benches read the second period and never saw it. Each line cell now has a weak always-on device (0.15/0.5 um) across each enable device, which holds those nodes at the rails. A disabled cell then acts as a very weak inverter beside the enabled one.
+
+Coarse step too many fine steps
+  The coarse step was 9.3 to 10.4 fine steps, against 7.2 to 8.8 for the boundary rows. With the slow cell at 8/9 of the fast cell's width, the fine step came out near a tenth of the fast-cell delay rather than an eighth, and the ratio moved by 13 % from ss_cold to ff_cold. Slowing the slow cell to 0.86 of the width centred the ratio at tt but left the spread, and the fine step reached 11.9 ps at ss_cold (boundary circuit at codes 0, 7, 8 and 16, schematic, runs outside the repository). The spread came from the two finger widths, whose thresholds differ and move apart at low overdrive. Cells of eight and seven equal fingers cut the spread to 5 %, with the ratio set by the finger count. Quarter-size couplers then put the ratio at 8.4 to 8.8, so they went to a tenth of a fast cell. The A-to-B lag they had held was moved into the splitter, whose inverter led the transmission gate by 2 to 3 ps at ss and was sized down.
+
+Fine DNL set by L
+  Widening every line device by 30 % left the DNL sigma at 0.19 LSB (fine bench at ff_cold, schematic, 20 samples), because the kit gives L a sigma of 2 nm whatever the device's size, and at L = 0.13 um that term is larger than the threshold and current-factor terms together. Input pairs at L = 0.15 um brought it to 0.15 LSB. They cost 18 % of speed, which a 6x enable pair (from 4x) takes back, so the fine step at ss_cold stayed near 10.3 ps.
+
+Rise minus fall after the cell change
+  With the new line cells the pad's rise minus fall reached 75 ps at ss_hot (pin bench, schematic), where the pin's rising edge is slow in the core path and again in the shifter and driver. The first inverter of the tap mux's output buffer sees the slow bus edge, so its threshold is a strong trim for the whole path. Moving it up (1.4/0.5 um in place of 1.0/0.7 um) gave 11 ps at ss_hot but -32 ps at tt and -41 ps at ff_cold, so it sits between at 1.3/0.55 um.
