@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff sweep sim blocks lock clean
+.PHONY: all check setup test signoff sweep sim blocks crossings crossing-runs lock clean
 
 all: check
 
@@ -36,6 +36,33 @@ blocks:
 	    signoff sim benches/blocks/$$group.toml $$bench --corner $(CORNER) || exit 1; \
 	  done; \
 	done
+
+# block benches at the crossings of the specification's ranges, outside CI,
+# each run in its own folder with its exit status and CPU time beside it
+CROSSINGS := benches/blocks/crossings.toml
+CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_hot
+CROSSING_BENCHES := front_coarse front_mux fine boundary
+
+# benches still to come, which the table lists as not run yet
+CROSSING_LATER := idle
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
+
+# each signoff sim holds a single ngspice run, so two make jobs give two runs at once
+crossings:
+	rm -rf build/crossings
+	$(MAKE) -j 2 crossing-runs
+	$(PYTHON) -m anchron.crossings build/crossings --config $(CROSSINGS) \
+	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) \
+	  --later $(CROSSING_LATER) --output doc/crossings.rst
+
+crossing-runs: $(CROSSING_RUNS)
+
+# a failed run is recorded, not fatal: the table shows it
+build/crossings/%.status:
+	@mkdir -p build/crossings
+	/usr/bin/time -f '%U %S %e' -o build/crossings/$*.time \
+	  signoff sim $(CROSSINGS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 2 \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
 
 lock:
 	signoff lock

@@ -53,6 +53,7 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | `make setup check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=pin CORNER=ss_hot` | one bench at one corner while designing |
 | `make blocks CORNER=tt` | the block benches of each group |
+| `make crossings` | the front-end, fine-line and boundary benches at the five crossing corners, outside CI, into `doc/crossings.rst` |
 
 ## Layout of the repository
 
@@ -60,10 +61,10 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
 | `benches/` | the sign-off decks (fine, boundary, pin, ring) and the block decks in `benches/blocks/` |
-| `anchron/` | measurement scripts: the post scripts of the decks and the sweep command |
+| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command and the crossing table |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the table of the crossing corners |
 
 ## CI time
 
