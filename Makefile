@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff sweep sim blocks lock clean
+.PHONY: all check setup test signoff layout sweep sim blocks lock clean
 
 all: check
 
@@ -17,8 +17,20 @@ setup:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	for config in $$(ls signoff/*.toml | grep -v limits.toml); do signoff run $$config || exit 1; done
+
+# fine line and decoder, drawn by the Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/anchron_fine.gds
+
+build/layout/anchron_fine.gds: layout/anchron_fine.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -f $@ || { tail -20 build/layout.log; echo "layout: $@ was not written"; exit 1; }
+	@grep '^anchron_fine:' build/layout.log
 
 # the whole circuit at one corner, delay against code
 sweep:

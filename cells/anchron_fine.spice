@@ -99,15 +99,4 @@ XS6 n6 n7 s6 sb6 vdd vss anchron_cell_slow
 * stage 7 always fast; its slow cell stays as a disabled load
 XF7 n7 out vdd vss vdd vss anchron_cell_fast
 XS7 n7 out vss vdd vdd vss anchron_cell_slow
-
-* stage nodes, 8 um of metal between abutted stage pairs
-Cwn1 n1 vss 1.6f
-Cwn2 n2 vss 1.6f
-Cwn3 n3 vss 1.6f
-Cwn4 n4 vss 1.6f
-Cwn5 n5 vss 1.6f
-Cwn6 n6 vss 1.6f
-Cwn7 n7 vss 1.6f
-* output, 20 um to the level shifter
-Cwout out vss 4f
 .ends anchron_fine
