@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff layout sweep sim blocks lock clean
+.PHONY: all check setup test signoff layout layout-png sweep sim blocks lock clean
 
 all: check
 
@@ -31,6 +31,10 @@ build/layout/anchron_fine.gds: layout/anchron_fine.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout.log; echo "layout: $@ was not written"; exit 1; }
 	@grep '^anchron_fine:' build/layout.log
+
+# the picture in doc/, from the built layout
+layout-png: build/layout/anchron_fine.gds
+	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=doc/anchron_fine_layout.png
 
 # the whole circuit at one corner, delay against code
 sweep:

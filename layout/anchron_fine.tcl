@@ -250,7 +250,7 @@ set e_bot [expr {$rh + $tap_gap}]
 set gate_gap 0.55
 set y_gate_ni [expr {$e_bot + [wmax ne] + 0.22 + $gate_gap + 0.22 + [wmax ni] + 0.22}]
 set y_track(0) [expr {$y_gate_ni + 0.6}]
-set y_track(1) [expr {$y_track(0) + 1.5}]
+set y_track(1) [expr {$y_track(0) + 1.0}]
 set y_gate_pi [expr {$y_track(1) + 0.6}]
 set y_vdd [expr {$y_gate_pi + 0.22 + [wmax pi] + 0.22 + $gate_gap + 0.22 + [wmax pe] + $tap_gap + $rh}]
 set p_top [expr {$y_vdd - $rh - $tap_gap}]
