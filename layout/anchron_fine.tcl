@@ -210,6 +210,21 @@ foreach kind {fast slow} {
   }
 }
 
+# the cells' contact scheme needs one finger pitch and an even finger count in all four main
+# devices of both kinds, and keepers alike in both
+foreach key [array names dev] {
+  if {[string match *k $key]} continue
+  set xs [dict get $dev($key) xs]
+  set ref [dict get $dev(fast.ne) xs]
+  if {[llength $xs] != [llength $ref] || abs([lindex $xs 1] - [lindex $ref 1]) > 0.001} {
+    error "$key: the main devices of both cells must share their finger count and length"
+  }
+  if {[llength $xs] % 2 == 0} {error "$key: the finger count must be even"}
+}
+foreach part {pk nk} {
+  if {$size(fast.$part) ne $size(slow.$part)} {error "keeper $part must be the same in both cells"}
+}
+
 # decoder devices keep their contacts far enough from the gate for a metal2 drop from each
 proc logic_device {name type} {
   global size logic_cont
@@ -337,9 +352,11 @@ proc draw_cell {kind} {
     stack $x_keep [expr {$yg + $keep_offset * $side}] 1 3
   }
 
-  # input: the two gate bars joined at the centre contact
-  set xc [cx $ne $x_dev [expr {$last / 2}]]
+  # input: the two gate bars joined over an even contact near the centre, which has no metal2 there
+  set xc [cx $ne $x_dev [expr {2 * ($last / 4)}]]
   vwire m1 $xc [ygate $ni $y_ni] [ygate $pi $y_pi]
+  set outs {}
+  for {set i 1} {$i <= $last} {incr i 2} {lappend outs [cx $ne $x_dev $i]}
 
   # enable gates out to their lanes
   foreach {info y lane} [list $pe $y_pe A $ne $y_ne B] {
@@ -348,12 +365,12 @@ proc draw_cell {kind} {
     stack $x_lane($lane) $yg 1 4
     set lane_y($lane) $yg
   }
-  return [list $lane_y(A) $lane_y(B) $xc [expr {$xc - ([cx $ne 0 1] - [cx $ne 0 0])}] [expr {$xc + ([cx $ne 0 1] - [cx $ne 0 0])}]]
+  return [list $lane_y(A) $lane_y(B) $xc $outs]
 }
 
 drc off
 foreach kind {fast slow} {
-  lassign [draw_cell $kind] lane_y($kind.A) lane_y($kind.B) x_in x_out(0) x_out(1)
+  lassign [draw_cell $kind] lane_y($kind.A) lane_y($kind.B) x_in($kind) x_out($kind)
 }
 
 load $top_cell
@@ -371,21 +388,21 @@ for {set k 0} {$k < $stages} {incr k} {
 
 # stage nodes on two metal3 tracks in the middle: stage k drives track k % 2
 label_port in m3 0 [expr {$y_track(1) - 0.1}] 0.4 [expr {$y_track(1) + 0.1}]
-hwire m3 0 [expr {$x_col(0.slow) + $x_in + 0.15}] $y_track(1)
+hwire m3 0 [expr {$x_col(0.slow) + $x_in(slow) + 0.15}] $y_track(1)
 for {set k 0} {$k < $stages} {incr k} {
   set t [expr {$k % 2}]
   foreach kind {fast slow} {
-    stack [expr {$x_col($k.$kind) + $x_in}] $y_track([expr {1 - $t}]) 1 3
-    foreach i {0 1} {
-      cut 2 [expr {$x_col($k.$kind) + $x_out($i)}] $y_track($t) v h
+    stack [expr {$x_col($k.$kind) + $x_in($kind)}] $y_track([expr {1 - $t}]) 1 3
+    foreach x $x_out($kind) {
+      cut 2 [expr {$x_col($k.$kind) + $x}] $y_track($t) v h
     }
   }
-  set start [expr {$x_col($k.fast) + $x_out(0) - 0.15}]
+  set start [expr {$x_col($k.fast) + [lindex $x_out(fast) 0] - 0.15}]
   if {$k == $stages - 1} {
     hwire m3 $start $width $y_track($t)
     label_port out m3 [expr {$width - 0.4}] [expr {$y_track($t) - 0.1}] $width [expr {$y_track($t) + 0.1}]
   } else {
-    hwire m3 $start [expr {$x_col([expr {$k + 1}].slow) + $x_in + 0.15}] $y_track($t)
+    hwire m3 $start [expr {$x_col([expr {$k + 1}].slow) + $x_in(slow) + 0.15}] $y_track($t)
   }
 }
 
