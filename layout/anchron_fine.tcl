@@ -56,8 +56,6 @@ set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/lay
 set grid 0.005
 set rail 0.6
 set tap_gap 0.45
-set via 0.2
-set wire 0.2
 set space 0.21
 set pad_length 0.72
 set track_pitch 0.42
@@ -260,14 +258,21 @@ proc wmax {part} {
   global dev
   return [expr {max([dict get $dev(fast.$part) w], [dict get $dev(slow.$part) w])}]
 }
+
+# distance from the diffusion edge to the gate contact's centre, which also bounds the poly beyond it
+proc reach {part} {
+  global dev
+  set info $dev(fast.$part)
+  return [expr {abs([dict get $info gy] - [dict get $info yc]) - [dict get $info w] / 2.0}]
+}
 set rh [expr {$rail / 2.0}]
 set e_bot [expr {$rh + $tap_gap}]
 set gate_gap 0.55
-set y_gate_ni [expr {$e_bot + [wmax ne] + 0.22 + $gate_gap + 0.22 + [wmax ni] + 0.22}]
+set y_gate_ni [expr {$e_bot + [wmax ne] + [reach ne] + $gate_gap + [reach ni] + [wmax ni] + [reach ni]}]
 set y_track(0) [expr {$y_gate_ni + 0.6}]
 set y_track(1) [expr {$y_track(0) + 1.0}]
 set y_gate_pi [expr {$y_track(1) + 0.6}]
-set y_vdd [expr {$y_gate_pi + 0.22 + [wmax pi] + 0.22 + $gate_gap + 0.22 + [wmax pe] + $tap_gap + $rh}]
+set y_vdd [expr {$y_gate_pi + [reach pi] + [wmax pi] + [reach pi] + $gate_gap + [reach pe] + [wmax pe] + $tap_gap + $rh}]
 set p_top [expr {$y_vdd - $rh - $tap_gap}]
 
 # keepers: drain contact low in the enable device's outer strip, gate on a metal3 rail of the other supply
@@ -277,10 +282,10 @@ set keep_offset 0.1
 set y_vdd_low [expr {$keep_n - [dict get $dev(fast.nk) yc] + [dict get $dev(fast.nk) gy] + $keep_offset}]
 set y_vss_high [expr {$keep_p - [dict get $dev(fast.pk) yc] + [dict get $dev(fast.pk) gy] - $keep_offset}]
 foreach kind {fast slow} {
-  if {$y_vss_high - ($p_top - [dict get $dev($kind.pe) w] - 0.22) < 0.9} {
+  if {$y_vss_high - ($p_top - [dict get $dev($kind.pe) w] - [reach pe]) < 0.9} {
     error "$kind enable pmos too narrow to clear its keeper"
   }
-  if {($e_bot + [dict get $dev($kind.ne) w] + 0.22) - $y_vdd_low < 0.9} {
+  if {($e_bot + [dict get $dev($kind.ne) w] + [reach ne]) - $y_vdd_low < 0.9} {
     error "$kind enable nmos too narrow to clear its keeper"
   }
 }
@@ -461,18 +466,20 @@ proc track_y {i} {
 }
 set p_gate [expr {[track_y [expr {$tracks - 1}]] - 0.6}]
 set p_bottom 0
+set p_diff_top $p_gate
 foreach entry $logic {
   lassign $entry k name type
   if {$type eq "p"} {
     set info [logic_device $name $type]
     set logic_y($name) [expr {$p_gate - [dict get $info gy]}]
     set p_bottom [expr {min($p_bottom, [ybot $info $logic_y($name)])}]
+    set p_diff_top [expr {min($p_diff_top, [ytop $info $logic_y($name)])}]
   }
 }
 set y_dvdd [expr {$p_bottom - $tap_gap - $rh}]
 tap n 0.4 [expr {$width - 0.4}] $y_dvdd
 hwire m1 0 $width $y_dvdd $rail
-rect nwell 0 [expr {$y_dvdd - $rh - 0.3}] $width [expr {$p_gate - 0.22 + 0.45}]
+rect nwell 0 [expr {$y_dvdd - $rh - 0.3}] $width [expr {$p_diff_top + 0.45}]
 cut 1 $spine_vdd $y_dvdd h v
 vwire m2 $spine_vdd $y_dvdd $y_vdd
 
@@ -558,7 +565,7 @@ foreach key [lsort [array names drops]] {
   }
   foreach other [array names spans $t.*] {
     lassign $spans($other) a b
-    if {$x1 < $b + 0.21 && $a < $x2 + 0.21} {error "track $t: $key overlaps $other"}
+    if {$x1 < $b + $space && $a < $x2 + $space} {error "track $t: $key overlaps $other"}
   }
   set spans($t.$key) [list $x1 $x2]
   hwire m3 $x1 $x2 $yt

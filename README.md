@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-Every figure below is from a schematic simulation, with estimated wire loads and junction areas. No layout is extracted yet, and the model is not built. The corner columns come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits, run by `.ci/run` on a clean clone, and the sweep row from its `sweep` bench at tt.
+Every figure below is from a schematic simulation, with estimated wire loads and junction areas, run before the fine line was drawn. The model is not built. The corner columns come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits, run by `.ci/run` on a clean clone, and the sweep row from its `sweep` bench at tt.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -53,6 +53,7 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | `make setup check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=pin CORNER=ss_hot` | one bench at one corner while designing |
 | `make blocks CORNER=tt` | the block benches of each group |
+| `make layout` | draws the fine line and decoder into `build/layout/anchron_fine.gds` (`make layout-png` renews the picture in `doc/`) |
 
 ## Layout of the repository
 
@@ -61,9 +62,10 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
 | `benches/` | the sign-off decks (fine, boundary, pin, ring) and the block decks in `benches/blocks/` |
 | `anchron/` | measurement scripts: the post scripts of the decks and the sweep command |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `layout/` | the Magic script that draws the fine line and decoder |
+| `signoff/` | the locked limits, the configurations and the pending list |
+| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design notes and the layout picture with its script |
 
 ## CI time
 
