@@ -585,7 +585,8 @@ for {set k 0} {$k < $stages - 1} {incr k} {
 # output
 select top cell
 
-puts "anchron_fine: [snap $width] x [snap [expr {$y_vdd + $rh - $y_dvdd + $rh}]] um"
+lassign [box values] x1 y1 x2 y2
+puts "anchron_fine: [snap [expr {$x2 - $x1}]] x [snap [expr {$y2 - $y1}]] um"
 file mkdir $out_dir
 if {[info exists env(LAYOUT_DRC)]} {
   drc style drc(full)

@@ -43,6 +43,8 @@ Every figure below is from a schematic simulation, with estimated wire loads and
 
 The fine step's mismatch sigma is 0.50 ps at tt (stretch limit 0.5 ps). The sweep puts the whole path from pin to pad at 2.29 ns for code 0 at tt. The fine, boundary and sweep figures are read from the second period of the input, because the first edges after the operating point still carry its charge on floating inner nodes (see the design notes). The fine DNL and the largest boundary step miss their limits at every corner, and both stand in `signoff/pending` with their causes, which CI prints with the rest of the open rows and the parts not yet built.
 
+The fine line and its decoder are now drawn (`layout/anchron_fine.tcl`, pictured in `doc/anchron_fine_layout.png`, 97.1 by 23.8 um), and every bench simulates the extracted line from here on. Its own configuration, `signoff/anchron_fine.toml`, passes DRC, LVS and extraction. One `signoff run signoff/anchron_fine.toml` puts the fine step on the extracted line at 6.51 ps (tt), 11.00 ps (ss_hot), 11.57 ps (ss_cold) and 4.07 ps (ff_cold). At tt, one `signoff sim signoff/anchron.toml fine --corner tt` on the extracted line gives a worst DNL of 0.45 LSB over 20 samples and a step sigma of 0.28 ps, and the same bench on the schematic, with its wire estimates removed, gives a step of 5.08 ps. Each stage node carries about 8.4 fF of extracted wiring, against the 1.6 fF that was estimated, and this is where the larger step comes from.
+
 ## Running it
 
 The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement scripts.
@@ -73,10 +75,11 @@ Measured with `signoff sim` on this machine, one ngspice thread a run, with the 
 
 | bench | runs in CI | CPU time of one run |
 |---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 30 s (tt) |
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 30 s (tt) on the schematic, 59 s with the line extracted |
+| anchron_fine configuration | DRC, LVS, extraction, 4 corners of the fine bench, one fault | 2.0 min wall on two cores |
 | boundary | 4 | 5.3 min (ss_cold) |
 | pin | 4 | 1.5 min (ss_cold) |
 | ring | 4 | 3.6 min (ss_hot) |
 | sweep | 1 (tt) | 17.3 min in four processes, 4.5 min wall |
 
-A whole `.ci/run` on a clean clone took 13.1 minutes on 8 cores (100 CPU-minutes). The `minutes` of the sweep is set to 15, three times its measured wall time.
+A whole `.ci/run` on a clean clone took 13.1 minutes on 8 cores (100 CPU-minutes), before the fine line was drawn. The extracted line adds about 40 CPU-minutes to the fine bench alone, and the other benches were not timed again. The `minutes` of the sweep is set to 15, three times its measured wall time.
