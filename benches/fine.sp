@@ -40,7 +40,7 @@ while code < 8
 
   * the second period is measured: the first edges still carry the operating
   * point's charge on the floating inner nodes of the disabled cells
-  tran 10p 7n
+  tran 10p 8.5n
   meas tran tr{$&code} trig v(in) val=$&vmid rise=2 targ v(fout) val=$&vmid fall=2
   meas tran tf{$&code} trig v(in) val=$&vmid fall=2 targ v(fout) val=$&vmid rise=2
   let rise_ps = tr{$&code} * 1e12

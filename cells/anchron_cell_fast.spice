@@ -1,9 +1,10 @@
 * Anchron fast tristate inverter
 .subckt anchron_cell_fast in out en en_b vdd vss
 * enable pair at the rails, 6x the input pair: static, so its width costs no switched load,
-* and it takes back most of the speed the longer input pair costs
-XMPE p1 en_b vdd vdd sg13_lv_pmos w=21.6u l=0.13u ng=8
-XMNE n1 en vss vss sg13_lv_nmos w=14.4u l=0.13u ng=8
+* and it takes back most of the speed the longer input pair costs. Its L follows the input
+* pair's, so both share one finger pitch in the layout.
+XMPE p1 en_b vdd vdd sg13_lv_pmos w=21.6u l=0.15u ng=8
+XMNE n1 en vss vss sg13_lv_nmos w=14.4u l=0.15u ng=8
 * Weak always-on devices across the enable pair hold a disabled cell's inner nodes at the
 * rails. Left floating, those nodes share charge with the output and leak while the line
 * idles, so an edge after a pause comes out late. A disabled cell is then a very weak

@@ -1,8 +1,8 @@
 * Anchron slow tristate inverter
 .subckt anchron_cell_slow in out en en_b vdd vss
 * the fast cell with seven of its eight fingers in every device
-XMPE p1 en_b vdd vdd sg13_lv_pmos w=18.9u l=0.13u ng=7
-XMNE n1 en vss vss sg13_lv_nmos w=12.6u l=0.13u ng=7
+XMPE p1 en_b vdd vdd sg13_lv_pmos w=18.9u l=0.15u ng=7
+XMNE n1 en vss vss sg13_lv_nmos w=12.6u l=0.15u ng=7
 * keepers as in the fast cell, not scaled: they are already at minimum width
 XMPK p1 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 XMNK n1 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1

@@ -3,18 +3,18 @@
 
 # device sizes: W (um, all fingers), L (um), fingers; they follow the cells' schematics
 array set size {
-  fast.pe {11.52 0.13 4}
-  fast.ne {7.2 0.13 4}
+  fast.pe {21.6 0.15 8}
+  fast.ne {14.4 0.15 8}
   fast.pk {0.15 0.5 1}
   fast.nk {0.15 0.5 1}
-  fast.pi {2.88 0.13 4}
-  fast.ni {1.8 0.13 4}
-  slow.pe {10.24 0.13 4}
-  slow.ne {6.4 0.13 4}
+  fast.pi {3.6 0.15 8}
+  fast.ni {2.4 0.15 8}
+  slow.pe {18.9 0.15 7}
+  slow.ne {12.6 0.15 7}
   slow.pk {0.15 0.5 1}
   slow.nk {0.15 0.5 1}
-  slow.pi {2.56 0.13 4}
-  slow.ni {1.6 0.13 4}
+  slow.pi {3.15 0.15 7}
+  slow.ni {2.1 0.15 7}
   XD0P1 {1.2 0.13 1}   XD0P2 {1.2 0.13 1}   XD0P3 {1.2 0.13 1}
   XD0N1 {0.42 0.13 1}  XD0N2 {0.42 0.13 1}  XD0N3 {0.42 0.13 1}
   XD1P1 {0.84 0.13 1}  XD1P2 {0.84 0.13 1}
@@ -208,16 +208,19 @@ foreach kind {fast slow} {
   }
 }
 
-# the cells' contact scheme needs one finger pitch and an even finger count in all four main
-# devices of both kinds, and keepers alike in both
+# the cells' contact scheme needs one finger pitch in all main devices, and one finger count
+# in the four main devices of a cell; the slow cell may have fewer fingers than the fast one
 foreach key [array names dev] {
   if {[string match *k $key]} continue
+  set kind [lindex [split $key .] 0]
   set xs [dict get $dev($key) xs]
-  set ref [dict get $dev(fast.ne) xs]
-  if {[llength $xs] != [llength $ref] || abs([lindex $xs 1] - [lindex $ref 1]) > 0.001} {
-    error "$key: the main devices of both cells must share their finger count and length"
+  set ref [dict get $dev($kind.ne) xs]
+  set pitch [dict get $dev(fast.ne) xs]
+  set step [expr {[lindex $xs 1] - [lindex $xs 0]}]
+  set step_ref [expr {[lindex $pitch 1] - [lindex $pitch 0]}]
+  if {[llength $xs] != [llength $ref] || abs($step - $step_ref) > 0.001} {
+    error "$key: the main devices must share their finger length, and a cell's their count"
   }
-  if {[llength $xs] % 2 == 0} {error "$key: the finger count must be even"}
 }
 foreach part {pk nk} {
   if {$size(fast.$part) ne $size(slow.$part)} {error "keeper $part must be the same in both cells"}
@@ -326,15 +329,16 @@ proc draw_cell {kind} {
     place $info [expr {$info eq $nk || $info eq $pk ? $x_keep : $x_dev}] $y
   }
 
-  # even contacts: n1 and p1 on metal2, joined across between the pairs; odd contacts: rails
-  # (enable devices) and out (input devices)
+  # contacts counted from the outer end: even ones n1 and p1 on metal2, joined across between
+  # the pairs; odd ones rails (enable devices) and out (input devices). Counting from the
+  # outer end keeps the keeper's contact on an inner node for an odd finger count too.
   set y_n1 [expr {([ytop $ne $y_ne] + [ybot $ni $y_ni]) / 2.0}]
   set y_p1 [expr {([ytop $pi $y_pi] + [ybot $pe $y_pe]) / 2.0}]
   hwire m2 [cx $ne $x_dev 0] [cx $ne $x_dev $last] $y_n1
   hwire m2 [cx $ne $x_dev 0] [cx $ne $x_dev $last] $y_p1
   for {set i 0} {$i <= $last} {incr i} {
     set x [cx $ne $x_dev $i]
-    if {$i % 2 == 0} {
+    if {($last - $i) % 2 == 0} {
       vwire m2 $x [strip_via $ne $x_dev $i $y_ne top] [strip_via $ni $x_dev $i $y_ni bottom]
       vwire m2 $x [strip_via $pi $x_dev $i $y_pi top] [strip_via $pe $x_dev $i $y_pe bottom]
     } else {
@@ -358,10 +362,10 @@ proc draw_cell {kind} {
   }
 
   # input: the two gate bars joined over an even contact near the centre, which has no metal2 there
-  set xc [cx $ne $x_dev [expr {2 * ($last / 4)}]]
+  set xc [cx $ne $x_dev [expr {$last - 2 * ($last / 4)}]]
   vwire m1 $xc [ygate $ni $y_ni] [ygate $pi $y_pi]
   set outs {}
-  for {set i 1} {$i <= $last} {incr i 2} {lappend outs [cx $ne $x_dev $i]}
+  for {set i [expr {1 - $last % 2}]} {$i <= $last} {incr i 2} {lappend outs [cx $ne $x_dev $i]}
 
   # enable gates out to their lanes
   foreach {info y lane} [list $pe $y_pe A $ne $y_ne B] {
