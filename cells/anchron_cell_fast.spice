@@ -3,8 +3,8 @@
 * enable pair at the rails, 6x the input pair: static, so its width costs no switched load,
 * and it takes back most of the speed the longer input pair costs. Its L follows the input
 * pair's, so both share one finger pitch in the layout.
-XMPE p1 en_b vdd vdd sg13_lv_pmos w=21.6u l=0.15u ng=8
-XMNE n1 en vss vss sg13_lv_nmos w=14.4u l=0.15u ng=8
+XMPE p1 en_b vdd vdd sg13_lv_pmos w=24.0u l=0.15u ng=10
+XMNE n1 en vss vss sg13_lv_nmos w=18.0u l=0.15u ng=10
 * Weak always-on devices across the enable pair hold a disabled cell's inner nodes at the
 * rails. Left floating, those nodes share charge with the output and leak while the line
 * idles, so an edge after a pause comes out late. A disabled cell is then a very weak
@@ -16,6 +16,6 @@ XMNK n1 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 * that holds over corners. Fingers of two widths drifted apart by 13 % from ff to ss_cold.
 * L is 0.15 um because the kit's 2 nm sigma on L, not the area, sets the step's mismatch.
 * At 0.13 um the DNL sigma was 0.19 LSB, and 30 % more width left it there.
-XMPI out in p1 vdd sg13_lv_pmos w=3.6u l=0.15u ng=8
-XMNI out in n1 vss sg13_lv_nmos w=2.4u l=0.15u ng=8
+XMPI out in p1 vdd sg13_lv_pmos w=4.0u l=0.15u ng=10
+XMNI out in n1 vss sg13_lv_nmos w=3.0u l=0.15u ng=10
 .ends anchron_cell_fast

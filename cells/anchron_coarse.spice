@@ -68,70 +68,70 @@ XB15s b14 b15 vss vdd vdd vss anchron_cell_slow
 * cross-couplers, A to B and B to A at every node
 * About a tenth of a fast cell. They load the coarse nodes only, so their strength is part
 * of the coarse-to-fine ratio; the splitter sets the A-to-B lag, and they only hold it.
-XMCP0a b_in a_in vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN0a b_in a_in vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP0b a_in b_in vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN0b a_in b_in vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP1a b1 a1 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN1a b1 a1 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP1b a1 b1 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN1b a1 b1 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP2a b2 a2 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN2a b2 a2 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP2b a2 b2 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN2b a2 b2 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP3a b3 a3 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN3a b3 a3 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP3b a3 b3 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN3b a3 b3 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP4a b4 a4 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN4a b4 a4 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP4b a4 b4 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN4b a4 b4 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP5a b5 a5 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN5a b5 a5 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP5b a5 b5 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN5b a5 b5 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP6a b6 t0 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN6a b6 t0 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP6b t0 b6 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN6b t0 b6 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP7a t1 a7 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN7a t1 a7 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP7b a7 t1 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN7b a7 t1 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP8a b8 t2 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN8a b8 t2 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP8b t2 b8 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN8b t2 b8 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP9a t3 a9 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN9a t3 a9 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP9b a9 t3 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN9b a9 t3 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP10a b10 t4 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN10a b10 t4 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP10b t4 b10 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN10b t4 b10 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP11a t5 a11 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN11a t5 a11 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP11b a11 t5 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN11b a11 t5 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP12a b12 t6 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN12a b12 t6 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP12b t6 b12 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN12b t6 b12 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP13a t7 a13 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN13a t7 a13 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP13b a13 t7 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN13b a13 t7 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP14a b14 a14 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN14a b14 a14 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP14b a14 b14 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN14b a14 b14 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP15a b15 a15 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN15a b15 a15 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-XMCP15b a15 b15 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1
-XMCN15b a15 b15 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
+XMCP0a b_in a_in vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN0a b_in a_in vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP0b a_in b_in vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN0b a_in b_in vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP1a b1 a1 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN1a b1 a1 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP1b a1 b1 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN1b a1 b1 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP2a b2 a2 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN2a b2 a2 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP2b a2 b2 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN2b a2 b2 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP3a b3 a3 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN3a b3 a3 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP3b a3 b3 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN3b a3 b3 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP4a b4 a4 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN4a b4 a4 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP4b a4 b4 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN4b a4 b4 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP5a b5 a5 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN5a b5 a5 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP5b a5 b5 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN5b a5 b5 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP6a b6 t0 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN6a b6 t0 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP6b t0 b6 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN6b t0 b6 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP7a t1 a7 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN7a t1 a7 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP7b a7 t1 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN7b a7 t1 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP8a b8 t2 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN8a b8 t2 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP8b t2 b8 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN8b t2 b8 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP9a t3 a9 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN9a t3 a9 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP9b a9 t3 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN9b a9 t3 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP10a b10 t4 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN10a b10 t4 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP10b t4 b10 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN10b t4 b10 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP11a t5 a11 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN11a t5 a11 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP11b a11 t5 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN11b a11 t5 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP12a b12 t6 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN12a b12 t6 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP12b t6 b12 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN12b t6 b12 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP13a t7 a13 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN13a t7 a13 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP13b a13 t7 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN13b a13 t7 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP14a b14 a14 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN14a b14 a14 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP14b a14 b14 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN14b a14 b14 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP15a b15 a15 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN15a b15 a15 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
+XMCP15b a15 b15 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMCN15b a15 b15 vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1
 
 * dummy tap inputs facing the taps: a disabled tap inverter each, as in the mux
 XMDPIB6 pdB6 b6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2

@@ -3,18 +3,18 @@
 
 # device sizes: W (um, all fingers), L (um), fingers; they follow the cells' schematics
 array set size {
-  fast.pe {21.6 0.15 8}
-  fast.ne {14.4 0.15 8}
+  fast.pe {24.0 0.15 10}
+  fast.ne {18.0 0.15 10}
   fast.pk {0.15 0.5 1}
   fast.nk {0.15 0.5 1}
-  fast.pi {3.6 0.15 8}
-  fast.ni {2.4 0.15 8}
-  slow.pe {18.9 0.15 7}
-  slow.ne {12.6 0.15 7}
+  fast.pi {4.0 0.15 10}
+  fast.ni {3.0 0.15 10}
+  slow.pe {21.6 0.15 9}
+  slow.ne {16.2 0.15 9}
   slow.pk {0.15 0.5 1}
   slow.nk {0.15 0.5 1}
-  slow.pi {3.15 0.15 7}
-  slow.ni {2.1 0.15 7}
+  slow.pi {3.6 0.15 9}
+  slow.ni {2.7 0.15 9}
   XD0P1 {1.2 0.13 1}   XD0P2 {1.2 0.13 1}   XD0P3 {1.2 0.13 1}
   XD0N1 {0.42 0.13 1}  XD0N2 {0.42 0.13 1}  XD0N3 {0.42 0.13 1}
   XD1P1 {0.84 0.13 1}  XD1P2 {0.84 0.13 1}
