@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff sweep sim blocks lock clean
+.PHONY: all check setup test signoff sweep sim idle-long blocks lock clean
 
 all: check
 
@@ -28,6 +28,10 @@ sweep:
 # one bench at one corner while designing: make sim BENCH=pin CORNER=ss_hot
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the idle bench with a 5 us idle at tt, outside CI
+idle-long:
+	signoff sim $(CONFIG) idle --corner tt --at idle=5u --out build/signoff/idle-long
 
 # block benches of each group at one corner
 blocks:

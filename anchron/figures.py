@@ -80,15 +80,16 @@ def smallest_step(delays):
     return min(delays[b] - delays[a] for a, b in zip(codes, codes[1:]))
 
 
-def pin_edges(time, pin, pad, vdd, vddio, window):
+def matched_edges(time, pin, pad, vdd, vddio, window):
     """Match every pin edge with the pad edge it must cause.
 
     An edge of the pin (at vdd/2) is served when the next pad edge not yet
     used has the same sense, swings fully (10 % to 90 % of vddio) and gets
     there within window seconds. Pin edges whose window runs past the record
     are not judged. A pad edge that no pin edge claims counts as an error
-    too. Returns (errors, rising delays, falling delays), the delays in
-    seconds from the pin at vdd/2 to the pad at vddio/2.
+    too. Returns (errors, served), served being a list of (pin time, sense,
+    delay) in time order, the delay in seconds from the pin at vdd/2 to the
+    pad at vddio/2.
     """
     pin_events = sorted(
         [(t, 1) for t in crossings(time, pin, vdd / 2, 1)]
@@ -101,7 +102,7 @@ def pin_edges(time, pin, pad, vdd, vddio, window):
     half = {sense: crossings(time, pad, vddio / 2, sense) for sense in (1, -1)}
 
     errors = 0
-    delays = {1: [], -1: []}
+    served = []
     cursor = 0
     first = pin_events[0][0]
     for moment, sense in pin_events:
@@ -113,11 +114,88 @@ def pin_edges(time, pin, pad, vdd, vddio, window):
                 and pad_events[cursor][0] <= moment + window):
             done = pad_events[cursor][0]
             middle = half[sense][(half[sense] > moment) & (half[sense] <= done)]
-            delays[sense].append(middle[-1] - moment)
+            served.append((moment, sense, middle[-1] - moment))
             cursor += 1
         else:
             errors += 1
-    return errors, delays[1], delays[-1]
+    return errors, served
+
+
+def pin_edges(time, pin, pad, vdd, vddio, window):
+    """Pin edges matched with pad edges as in matched_edges.
+
+    Returns (errors, rising delays, falling delays) in seconds.
+    """
+    errors, served = matched_edges(time, pin, pad, vdd, vddio, window)
+    rising = [delay for _, sense, delay in served if sense > 0]
+    falling = [delay for _, sense, delay in served if sense < 0]
+    return errors, rising, falling
+
+
+def edges_of_sense(served, count):
+    """Delays of each sense, as {sense: [delays]}, at least count of each."""
+    found = {}
+    for sense in (1, -1):
+        found[sense] = [delay for _, edge, delay in served if edge == sense]
+        if len(found[sense]) < count:
+            raise MeasureError(
+                f"{len(found[sense])} edges of sense {sense}, {count} needed")
+    return found
+
+
+def first_edges(served, count):
+    """Delays of the first count edges of each sense, as {sense: [delays]}."""
+    return {sense: delays[:count]
+            for sense, delays in edges_of_sense(served, count).items()}
+
+
+def last_edges(served, count):
+    """Delays of the last count edges of each sense, as {sense: [delays]}."""
+    return {sense: delays[-count:]
+            for sense, delays in edges_of_sense(served, count).items()}
+
+
+def idle_edges(served, gap, settled=2):
+    """Delays around every pause of the pin longer than gap seconds.
+
+    served is matched_edges' list with every pin edge served. For each pause
+    returns a dict with its start, length and level ("low" after a falling
+    edge, "high" after a rising one), the delays of the last settled edges
+    of each sense before it, and the first delay of each sense after it,
+    before the next pause. The settled edges leave out the last one before
+    the pause: where the latency exceeds half a period, every other edge
+    still has its follower in flight, and that one has none.
+    """
+    moments = [moment for moment, _, _ in served]
+    starts = [index for index in range(1, len(served))
+              if moments[index] - moments[index - 1] > gap]
+    bounds = [0] + starts + [len(served)]
+    pauses = []
+    for number, index in enumerate(starts):
+        before = served[bounds[number]:index - 1]
+        after = served[index:bounds[number + 2]]
+        start = moments[index - 1]
+        try:
+            last = last_edges(before, settled)
+            first = {sense: delays[0]
+                     for sense, delays in first_edges(after, 1).items()}
+        except MeasureError as error:
+            raise MeasureError(f"pause at {start:.4e} s: {error}") from None
+        pauses.append({"start": start, "length": moments[index] - start,
+                       "level": "high" if served[index - 1][1] > 0 else "low",
+                       "settled": last, "first": first})
+    return pauses
+
+
+def largest_step(time, moments, before, after):
+    """Largest time step of a record within [t - before, t + after] of each moment."""
+    steps = np.diff(time)
+    largest = 0.0
+    for moment in moments:
+        inside = (time[1:] > moment - before) & (time[:-1] < moment + after)
+        if np.any(inside):
+            largest = max(largest, float(np.max(steps[inside])))
+    return largest
 
 
 def rise_fall(rising, falling):

@@ -9,10 +9,17 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from anchron import figures as fig
 from anchron.waves import MeasureError, read_wrdata
 
 PIN_CODES = (0, 7, 56, 63)
+IDLE_CODES = (0, 56)
+# the LSB comes from settled edges at codes 0 and 7; code 7 has no pause
+LSB_CODE = 7
+# a measured edge loses accuracy when the step near it exceeds 20 ps
+EDGE_STEP = 20e-12
 BOUNDARY_CODES = (0, 7) + tuple(code for tap in range(1, 8)
                                 for code in (8 * tap - 1, 8 * tap))
 
@@ -116,7 +123,73 @@ def ring(folder):
     }
 
 
-BENCHES = {"fine": fine, "boundary": boundary, "pin": pin, "ring": ring}
+def idle_record(folder, code, vdd, vddio, period):
+    """Every pin edge of a code's record with its pad delay, and the record's time."""
+    waves = read_wrdata(Path(folder) / f"idle_{code}.txt", ("pin", "pad"))
+    time, pin_wave = waves["pin"]
+    errors, served = fig.matched_edges(
+        time, pin_wave, waves["pad"][1], vdd, vddio, 2 * period)
+    if errors:
+        raise MeasureError(f"code {code}: {errors} pin edges without their pad edge")
+    return time, served
+
+
+def idle(folder):
+    figures = log_figures(folder)
+    vdd, vddio = need(figures, "vdd_v"), need(figures, "vddio_v")
+    period = need(figures, "period_ns") * 1e-9
+    pause = need(figures, "idle_ns") * 1e-9
+    if pause <= 4 * period:
+        raise MeasureError(f"an idle of {pause:.3e} s is no longer than four periods")
+
+    settled, spreads, errors, result = {}, [], {}, {}
+    edge_step, idle_step = 0.0, 0.0
+    for code in IDLE_CODES + (LSB_CODE,):
+        time, served = idle_record(folder, code, vdd, vddio, period)
+        edge_step = max(edge_step, fig.largest_step(
+            time, [moment for moment, _, _ in served], period, 2 * period))
+        idle_step = max(idle_step, float(np.max(np.diff(time))))
+        pauses = fig.idle_edges(served, 4 * period)
+        if code == LSB_CODE:
+            if pauses:
+                raise MeasureError(f"code {code} must run without a pause")
+            groups = [fig.last_edges(served[:-1], 2)]
+        else:
+            levels = sorted(entry["level"] for entry in pauses)
+            if levels != ["high", "low"]:
+                raise MeasureError(f"code {code}: pauses {levels}, expected one low and one high")
+            short = [entry["length"] for entry in pauses if entry["length"] < 0.99 * pause]
+            if short:
+                raise MeasureError(f"code {code}: a pause of {short[0]:.3e} s is shorter than the idle")
+            groups = [entry["settled"] for entry in pauses]
+            for entry in pauses:
+                for sense, name in ((1, "rise"), (-1, "fall")):
+                    errors[f"{code}_{entry['level']}_{name}"] = (
+                        entry["first"][sense] - entry["settled"][sense][-1])
+        settled[code] = {sense: groups[0][sense][-1] for sense in (1, -1)}
+        for sense in (1, -1):
+            delays = [delay for group in groups for delay in group[sense]]
+            spreads.append(max(delays) - min(delays))
+
+    if edge_step > EDGE_STEP * 1.001:
+        raise MeasureError(f"a step of {edge_step:.3e} s near a measured edge, "
+                           f"{EDGE_STEP:.0e} s at most")
+    delays = {code: sum(pair.values()) / 2 for code, pair in settled.items()}
+    lsb = (delays[LSB_CODE] - delays[0]) / LSB_CODE
+    if lsb <= 0:
+        raise MeasureError(f"the fine step {lsb:.3e} s is not positive")
+    result["lsb_ps"] = lsb * 1e12
+    for name, error in errors.items():
+        result[f"error_{name}_ps"] = error * 1e12
+    result["error_ps"] = max(abs(error) for error in errors.values()) * 1e12
+    result["error_lsb"] = result["error_ps"] / result["lsb_ps"]
+    result["settled_spread_lsb"] = max(spreads) / lsb
+    result["edge_step_ps"] = edge_step * 1e12
+    result["idle_step_ps"] = idle_step * 1e12
+    return result
+
+
+BENCHES = {"fine": fine, "boundary": boundary, "pin": pin, "ring": ring, "idle": idle}
 
 
 def main(argv):

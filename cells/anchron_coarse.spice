@@ -137,35 +137,67 @@ XMCN15b a15 b15 vss vss sg13_lv_nmos w=0.36u l=0.13u ng=1
 XMDPIB6 pdB6 b6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIB6 ndB6 b6 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEB6 vss vdd pdB6 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCB6 vss vss pdB6 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEB6 vss vss ndB6 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCB6 vss vdd ndB6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKB6 pdB6 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKB6 ndB6 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMDPIA7 pdA7 a7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIA7 ndA7 a7 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEA7 vss vdd pdA7 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCA7 vss vss pdA7 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEA7 vss vss ndA7 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCA7 vss vdd ndA7 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKA7 pdA7 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKA7 ndA7 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMDPIB8 pdB8 b8 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIB8 ndB8 b8 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEB8 vss vdd pdB8 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCB8 vss vss pdB8 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEB8 vss vss ndB8 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCB8 vss vdd ndB8 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKB8 pdB8 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKB8 ndB8 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMDPIA9 pdA9 a9 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIA9 ndA9 a9 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEA9 vss vdd pdA9 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCA9 vss vss pdA9 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEA9 vss vss ndA9 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCA9 vss vdd ndA9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKA9 pdA9 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKA9 ndA9 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMDPIB10 pdB10 b10 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIB10 ndB10 b10 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEB10 vss vdd pdB10 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCB10 vss vss pdB10 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEB10 vss vss ndB10 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCB10 vss vdd ndB10 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKB10 pdB10 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKB10 ndB10 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMDPIA11 pdA11 a11 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIA11 ndA11 a11 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEA11 vss vdd pdA11 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCA11 vss vss pdA11 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEA11 vss vss ndA11 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCA11 vss vdd ndA11 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKA11 pdA11 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKA11 ndA11 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMDPIB12 pdB12 b12 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIB12 ndB12 b12 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEB12 vss vdd pdB12 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCB12 vss vss pdB12 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEB12 vss vss ndB12 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCB12 vss vdd ndB12 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKB12 pdB12 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKB12 ndB12 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMDPIA13 pdA13 a13 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 XMDNIA13 ndA13 a13 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 XMDPEA13 vss vdd pdA13 vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
+XMDPCA13 vss vss pdA13 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDNEA13 vss vss ndA13 vss sg13_lv_nmos w=0.4u l=0.13u ng=2
+XMDNCA13 vss vdd ndA13 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDPKA13 pdA13 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMDNKA13 ndA13 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
 * 3 um between abutted stages
 Cwa0 a_in vss 0.6f

@@ -53,13 +53,14 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | `make setup check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=pin CORNER=ss_hot` | one bench at one corner while designing |
 | `make blocks CORNER=tt` | the block benches of each group |
+| `make idle-long` | the idle bench with a 5 µs idle at tt, outside CI |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
-| `benches/` | the sign-off decks (fine, boundary, pin, ring) and the block decks in `benches/blocks/` |
+| `benches/` | the sign-off decks (fine, boundary, pin, ring, idle) and the block decks in `benches/blocks/` |
 | `anchron/` | measurement scripts: the post scripts of the decks and the sweep command |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
