@@ -57,6 +57,7 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | `make blocks CORNER=tt` | the block benches of each group |
 | `make crossings` | the front-end, fine-line and boundary benches at the five crossing corners, outside CI, into `doc/crossings.rst` |
 | `make layout` | draws the fine line and decoder into `build/layout/anchron_fine.gds` (`make layout-png` renews the picture in `doc/`) |
+| `make idle-long` | the idle bench with a 5 µs idle at tt, outside CI |
 
 ## Layout of the repository
 
@@ -65,6 +66,8 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
 | `benches/` | the sign-off decks (fine, boundary, pin, ring) and the block decks in `benches/blocks/` |
 | `anchron/` | measurement scripts: the post scripts of the decks, the sweep command and the crossing table |
+| `benches/` | the sign-off decks (fine, boundary, pin, ring, idle) and the block decks in `benches/blocks/` |
+| `anchron/` | measurement scripts: the post scripts of the decks and the sweep command |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
 | `doc/` | the design review table, the design notes and the table of the crossing corners |
