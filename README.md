@@ -76,6 +76,7 @@ Measured with `signoff sim` on this machine, one ngspice thread a run, with the 
 | boundary | 4 | 5.3 min (ss_cold) |
 | pin | 4 | 1.5 min (ss_cold) |
 | ring | 4 | 3.6 min (ss_hot) |
+| idle | 4 | 7.2 min (tt), 6.9 min (ss_hot) |
 | sweep | 1 (tt) | 17.3 min in four processes, 4.5 min wall |
 
 A whole `.ci/run` on a clean clone took 13.1 minutes on 8 cores (100 CPU-minutes). The `minutes` of the sweep is set to 15, three times its measured wall time.
