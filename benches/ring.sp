@@ -22,15 +22,17 @@ Rsource source in 50
 
 * self-test sequence
 * pin_en and park_b low at 61.3 ns while the pin toggles; coarse 7 at 71.3 ns;
-* ring on at 81.3 ns; fine 7 at 116.3 ns; ring off at 151.3 ns; code 0 at 161.3 ns;
-* pin_en high at 171.3 ns and park_b high two 50 MHz reference cycles later
-Vpin_en pin_en 0 pwl(0 {vdd} 61.3n {vdd} 61.4n 0 171.3n 0 171.4n {vdd})
-Vpark_b park_b 0 pwl(0 {vdd} 61.3n {vdd} 61.4n 0 211.3n 0 211.4n {vdd})
-Vring_en ring_en 0 pwl(0 0 81.3n 0 81.4n {vdd} 151.3n {vdd} 151.4n 0)
-Vfine c0 0 pwl(0 0 21n 0 21.1n {vdd} 42n {vdd} 42.1n 0 116.3n 0 116.4n {vdd} 161.3n {vdd} 161.4n 0)
+* ring on at 81.3 ns; fine 7 at 131.3 ns; ring off at 181.3 ns; code 0 at 191.3 ns;
+* pin_en high at 201.3 ns and park_b high two 50 MHz reference cycles later
+* Each ring window holds at least six periods at ss_cold (P7 near 7 ns), so that four
+* remain after the two that settle.
+Vpin_en pin_en 0 pwl(0 {vdd} 61.3n {vdd} 61.4n 0 201.3n 0 201.4n {vdd})
+Vpark_b park_b 0 pwl(0 {vdd} 61.3n {vdd} 61.4n 0 241.3n 0 241.4n {vdd})
+Vring_en ring_en 0 pwl(0 0 81.3n 0 81.4n {vdd} 181.3n {vdd} 181.4n 0)
+Vfine c0 0 pwl(0 0 21n 0 21.1n {vdd} 42n {vdd} 42.1n 0 131.3n 0 131.4n {vdd} 191.3n {vdd} 191.4n 0)
 Vc1 c1 c0 0
 Vc2 c2 c0 0
-Vcoarse c3 0 pwl(0 {vdd} 42n {vdd} 42.1n 0 71.3n 0 71.4n {vdd} 161.3n {vdd} 161.4n 0)
+Vcoarse c3 0 pwl(0 {vdd} 42n {vdd} 42.1n 0 71.3n 0 71.4n {vdd} 191.3n {vdd} 191.4n 0)
 Vc4 c4 c3 0
 Vc5 c5 c3 0
 
@@ -46,7 +48,7 @@ Xdivide4 divided divided_b half_b divided_b ring_en vdd 0 sg13g2_dfrbp_1
 .control
 echo "vdd_v = $&vdd_cs"
 echo "vddio_v = $&vddio_cs"
-tran 2p 220n 0 10p
+tran 2p 250n 0 10p
 
 * direct delays in pin mode
 meas tran rise_56 trig v(in) val=$&vmid rise=2 targ v(pad) val=$&vpad rise=2
