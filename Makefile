@@ -61,14 +61,14 @@ blocks:
 # each run in its own folder with its exit status and CPU time beside it
 CROSSINGS := benches/blocks/crossings.toml
 CROSSING_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_hot
-CROSSING_BENCHES := front_coarse front_mux fine boundary
+CROSSING_BENCHES := front_coarse front_mux fine boundary idle
 
 # benches still to come, which the table lists as not run yet
-CROSSING_LATER := idle
+CROSSING_LATER :=
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
 
 # each signoff sim holds a single ngspice run, so two make jobs give two runs at once
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	$(MAKE) -j 2 crossing-runs
 	$(PYTHON) -m anchron.crossings build/crossings --config $(CROSSINGS) \

@@ -53,6 +53,11 @@ FIGURES = {
         ("lag_t0_lsb", "largest B minus A at t0", None),
         ("lag_t1_lsb", "largest B minus A at t1", None),
     ],
+    "idle": [
+        ("lsb_ps", "fine step at the pad", None),
+        ("error_lsb", "first edge after 200 ns idle against a settled edge", "idle_error"),
+        ("settled_spread_lsb", "spread of the settled edges", "idle_settled"),
+    ],
 }
 
 

@@ -47,3 +47,18 @@ Fine DNL set by L
 
 Rise minus fall after the cell change
   With the new line cells the pad's rise minus fall reached 75 ps at ss_hot (pin bench, schematic), where the pin's rising edge is slow in the core path and again in the shifter and driver. The first inverter of the tap mux's output buffer sees the slow bus edge, so its threshold is a strong trim for the whole path. Moving it up (1.4/0.5 um in place of 1.0/0.7 um) gave 11 ps at ss_hot but -32 ps at tt and -41 ps at ff_cold, so it sits between at 1.3/0.55 um.
+
+Idle history in the tap mux
+  With the enable pair on the output, the selected tap's inner nodes stopped a threshold short of the rail after each bus edge and leaked during an idle (0.8 to 0.95 V and 0.38 to 0.24 V over 200 ns at tt). The first edge after an idle came out 1.77 ps late at tt and 3.78 ps at ss_hot (idle bench, schematic, before the line cells were resized). Each enable device now has a 0.3/0.13 um device of the other type beside it, so the enable is a transmission gate and the inner nodes follow the bus to the rail. Leakage through the added devices then moved the disabled taps' nodes during an idle (0.99 ps at code 56, ss_hot), so disabled taps get 0.15/0.5 um keepers, on only while the tap is off. The error fell to 0.008 ps at tt and 0.25 ps at ss_hot, and the latency grew by 29 and 55 ps.
+
+Idle bench time step
+  The first edge after an idle takes another sequence of time steps than the edges inside a burst. At a 20 ps maximum step it scattered by up to 0.75 ps (0.13 LSB at tt), gear integration was worse (2.3 ps), and at 10 ps it stayed under 0.01 ps. The idle bench runs at 10 ps and lets the step grow only in the middle of each idle, which ngspice allows because it reads its largest step anew on each resume. That halved its CPU time and moved no figure by more than 1e-8 ps. The last edge before a pause has no follower in flight when the latency exceeds half a period, and it differs from a settled edge by 0.3 ps at code 56, so the reference edges are taken from inside the burst.
+
+Extracted fine node heavier than estimated
+  The drawn stage node carries 13.7 fF of wiring (ten- and nine-finger cells, 149 um line), against the 1.6 fF estimate. Of that, about 2.4 fF couples to each neighbouring stage node, which switches the other way. With the eight- and seven-finger cells the fine step on the extracted line came out 13.85 ps at ss_cold, over the 12 ps limit, and the coarse step only 6.1 to 7.1 fine steps (boundary bench, fine line extracted, no mismatch). Loading the coarse nodes like the extracted fine node would have held the ratio but kept the step over the limit. We went to cells of ten and nine fingers instead, whose smaller step ratio brings the step to 11.1 ps at ss_cold and the coarse step back to 7.4 to 8.8 fine steps, with the coarse nodes left at their estimated load. The ratio then spreads by 15 % over the corners, because the fine nodes carry much more wire than the coarse ones. A narrower layout with shorter stage nodes is the real cure.
+
+Ring operating point at ss_cold
+  With the seven-finger slow cell, the ring bench found no operating point at ss_cold ("singular matrix" at a fine-line cell's inner node), while the same cells without the keepers, or with eight fingers in the slow cell, converged. With ring_en low every node is driven, so this is numerical. A 1 Tohm shunt on every node (``rshunt``), beside KLU, converges it. The ring windows also had to grow, because the slower line left only five ring periods at ss_cold in a 35 ns window.
+
+Layout details
+  The generator's 0.15/0.5 um always-on device with one gate contact breaks M1.b by itself, so it is drawn with ``gate_to_polycont 0.30``. Joining each inner contact of the enable device only to the matching contact of the input device left every finger pair a separate device for LVS, so a metal2 bar joins them. The generator labels only some contacts of a multi-finger device, so contact positions are taken from the first two contacts and the pitch. The contact roles are counted from the keeper's end, so a cell with an odd finger count keeps its keeper on an inner node.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan, and cases 12 to 17 from a review of the first-cut schematic, which simulated it outside CI at the locked and crossing corners, with another mismatch draw, idle benches and a ten-stage cell chain.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan, and cases 12 to 17 from a review of the first-cut schematic, which simulated it outside CI at the locked and crossing corners, with another mismatch draw, idle benches and a ten-stage cell chain. Cases 18 and 19 came from a reviewer who had no part in the new line cell and tried to break it at the corners and at mode changes.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,13 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - low
      - Reasons added.
      - reading the netlists
+   * - 18
+     - With the seven-finger slow cell and the keepers, the ring bench found no operating point at ss_cold (singular matrix at a fine-line cell's inner node), so the ring rows had no value there. Removing the keepers or giving the slow cell eight fingers converged it.
+     - high
+     - A 1 Tohm shunt on every node beside KLU. With ring_en low every node is driven, so no second state is hidden by it.
+     - ring bench at ss_cold
+   * - 19
+     - The keepers restore a disabled cell's inner nodes in nanoseconds, because the 6x enable pair gives those nodes a large capacitance. In a ten-stage chain at ss_hot an edge after 5 to 200 ns of idle came out 1.2 to 1.6 ps late and one after a 1 ns pulse 7.5 ps early. Through the front end, coarse line and fine line at ss_hot that was +3.4 to +4.1 ps after 200 ns (0.41 LSB) and -17 to -18 ps after a 1 ns pulse (1.8 LSB), with the eight- and seven-finger cells.
+     - medium
+     - Not fixed yet. Stronger keepers shorten the recovery but raise the coarse-to-fine ratio, which the boundary rows have no room for at ff_cold. The idle bench measures 200 ns idles only.
+     - idle bench (200 ns); the pattern row of the pending list

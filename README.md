@@ -21,29 +21,33 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-Every figure below is from a schematic simulation, with estimated wire loads and junction areas, run before the fine line was drawn. The model is not built. The corner columns come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits, run by `.ci/run` on a clean clone, and the sweep row from its `sweep` bench at tt.
+The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (stopped before its pin bench at ss_cold, its ring bench at ff_cold and its idle bench had finished; those cells are blank or come from the single-bench runs named below), with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The model is not built. Margins are the distance to the limit at the worst corner.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 |
-| fine step (ps) | 1.5 to 12 | 5.72 | 9.30 | 9.62 | 3.76 |
-| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.78 | 0.77 | 0.77 | 0.85 |
-| boundary step, smallest (LSB) | at least 0.2 | 2.98 | 2.55 | 2.32 | 3.34 |
-| boundary step, largest (LSB) | at most 1.8 | 3.06 | 2.65 | 2.42 | 3.43 |
-| largest A-to-B lag at t0 and t1 (ps) | | 1.68 | 3.71 | 4.35 | 1.08 |
-| rise minus fall at the pad, worst code (ps) | 80 | 1.6 | 63.3 | 32.9 | 20.4 |
-| core power at 200 MHz (mW) | 0.6 at tt | 0.390 | 0.299 | 0.290 | 0.507 |
-| I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | 18.4 | 18.9 |
-| ring period P0 (ns) | | 3.20 | 5.07 | 5.16 | 2.13 |
-| ring period P7 (ns) | | 3.28 | 5.21 | 5.30 | 2.19 |
-| ring step against direct step (%) | 5 | 0.39 | 0.46 | 0.03 | 0.42 |
-| ring start (ns) | 10 | 4.8 | 7.6 | 7.7 | 3.2 |
-| pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 |
-| smallest step of the 64-code sweep (ps) | at least 0 | 4.72 | | | |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
+|---|---|---|---|---|---|---|
+| pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 | met |
+| fine step (ps) | 1.5 to 12 | 6.53 | 10.63 | 10.97 | 4.21 | 1.03 ps (ss_cold) |
+| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.52 | 0.59 | 0.61 | 0.43 | missed by 0.008 (ss_cold, 1 of 80 runs) |
+| boundary step, smallest (LSB) | at least 0.2 | 1.08 | 0.74 | 0.42 | 1.42 | 0.22 LSB (ss_cold) |
+| boundary step, largest (LSB) | at most 1.8 | 1.41 | 1.10 | 0.70 | 1.79 | 0.014 LSB (ff_cold) |
+| largest A-to-B lag at t0 and t1 (LSB) | | 1.00 | 0.90 | 0.69 | 1.25 | |
+| rise minus fall at the pad, worst code (ps) | 80 | 13.2 | 41.0 | | 29.2 | 39.0 ps (ss_hot) |
+| core power at 200 MHz (mW) | 0.6 at tt | 0.552 | 0.426 | | 0.715 | 0.048 mW (tt) |
+| I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | | 18.9 | |
+| ring period P0 (ns) | | 3.59 | 5.78 | 5.80 | | |
+| ring period P7 (ns) | | 3.68 | 5.93 | 5.96 | | |
+| ring step against direct step (%) | 5 | 0.68 | 0.63 | 0.31 | | 4.3 % (tt) |
+| ring start (ns) | 10 | 5.4 | 8.7 | 8.7 | | 1.3 ns (ss_cold) |
+| pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | | met |
+| first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.064 | 0.347 | | | 0.15 LSB (ss_hot) |
+| spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | | | met |
+| smallest step of the 64-code sweep (ps) | at least 0 | 6.28 | | | | 6.28 ps |
 
-The fine step's mismatch sigma is 0.50 ps at tt (stretch limit 0.5 ps). The sweep puts the whole path from pin to pad at 2.29 ns for code 0 at tt. The fine, boundary and sweep figures are read from the second period of the input, because the first edges after the operating point still carry its charge on floating inner nodes (see the design notes). The fine DNL and the largest boundary step miss their limits at every corner, and both stand in `signoff/pending` with their causes, which CI prints with the rest of the open rows and the parts not yet built.
+The fine step's mismatch sigma is 0.45 ps at tt, 0.86 ps at ss_hot, 0.96 ps at ss_cold and 0.25 ps at ff_cold (stretch limit 0.5 ps). The idle figures come from `signoff sim signoff/anchron.toml idle --corner tt,ss_hot` on the same design. The sweep puts the path from pin to pad at 2.51 ns for code 0 at tt, with a mean step of 6.88 ps over the 63 steps. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The fine DNL misses its limit in one run of 80, and stands in `signoff/pending` with its attempts and cause, which CI prints with the rest of the open rows and the parts not yet built.
 
-The fine line and its decoder are now drawn (`layout/anchron_fine.tcl`, pictured in `doc/anchron_fine_layout.png`, 97.1 by 23.8 um), and every bench simulates the extracted line from here on. Its own configuration, `signoff/anchron_fine.toml`, passes DRC, LVS and extraction. One `signoff run signoff/anchron_fine.toml` puts the fine step on the extracted line at 6.51 ps (tt), 11.00 ps (ss_hot), 11.57 ps (ss_cold) and 4.07 ps (ff_cold). At tt, one `signoff sim signoff/anchron.toml fine --corner tt` on the extracted line gives a worst DNL of 0.45 LSB over 20 samples and a step sigma of 0.28 ps, and the same bench on the schematic, with its wire estimates removed, gives a step of 5.08 ps. Each stage node carries about 8.4 fF of extracted wiring, against the 1.6 fF that was estimated, and this is where the larger step comes from.
+The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction and the planted layout fault. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies, and the locked row is judged in `signoff/anchron.toml` on the same extracted line. Its fine-step row stays open there, because the bench wraps the line in blocks that are not drawn.
+
+The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C) are run outside CI by `make crossings` into `doc/crossings.rst`. The table there is from the eight- and seven-finger cells at L = 0.13 um with the fine line's schematic, where every limit was met. A rerun on the final cells was stopped: its idle runs met the idle row (0.04 LSB at sf_cold), but its boundary runs simulated the fine line's schematic, which has lost its wire estimates, so they are void. The crossing configuration now takes the extracted line.
 
 ## Running it
 
@@ -55,7 +59,7 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | `make setup check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=pin CORNER=ss_hot` | one bench at one corner while designing |
 | `make blocks CORNER=tt` | the block benches of each group |
-| `make crossings` | the front-end, fine-line and boundary benches at the five crossing corners, outside CI, into `doc/crossings.rst` |
+| `make crossings` | the front-end, fine-line, boundary and idle benches at the five crossing corners, outside CI, into `doc/crossings.rst` |
 | `make layout` | draws the fine line and decoder into `build/layout/anchron_fine.gds` (`make layout-png` renews the picture in `doc/`) |
 | `make idle-long` | the idle bench with a 5 µs idle at tt, outside CI |
 
@@ -64,31 +68,25 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
-| `benches/` | the sign-off decks (fine, boundary, pin, ring) and the block decks in `benches/blocks/` |
-| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command and the crossing table |
 | `benches/` | the sign-off decks (fine, boundary, pin, ring, idle) and the block decks in `benches/blocks/` |
-| `anchron/` | measurement scripts: the post scripts of the decks and the sweep command |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes and the table of the crossing corners |
-| `anchron/` | measurement scripts: the post scripts of the decks and the sweep command |
+| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command and the crossing table |
 | `layout/` | the Magic script that draws the fine line and decoder |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes and the layout picture with its script |
+| `doc/` | the design review table, the design notes, the crossing table and the layout picture with its script |
 
 ## CI time
 
-Measured with `signoff sim` on this machine, one ngspice thread a run, with the KLU solver.
+Measured with `signoff sim` on this machine, one ngspice thread a run, with the KLU solver. With the fine line extracted each fine run takes about 100 s of CPU, so the mismatch runs dominate.
 
 | bench | runs in CI | CPU time of one run |
 |---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 30 s (tt) on the schematic, 59 s with the line extracted |
-| anchron_fine configuration | DRC, LVS, extraction, 4 corners of the fine bench, one fault | 2.0 min wall on two cores |
-| boundary | 4 | 5.3 min (ss_cold) |
-| pin | 4 | 1.5 min (ss_cold) |
-| ring | 4 | 3.6 min (ss_hot) |
-| idle | 4 | 7.2 min (tt), 6.9 min (ss_hot) |
-| sweep | 1 (tt) | 17.3 min in four processes, 4.5 min wall |
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal | about 100 s, fine line extracted |
+| anchron_fine configuration | DRC, LVS, extraction, 4 corners of the fine bench, one fault | 2.9 min wall on three cores |
+| boundary | 4 | about 8 min (ss_cold), fine line extracted |
+| pin | 4 | about 2 min |
+| ring | 4 | about 5 min (ss_cold) |
+| idle | 4, and 4 more under the planted keeper fault | about 7 min |
+| sweep | 1 (tt) | 4 processes, about 10 min wall |
 
-A whole `.ci/run` on a clean clone took 13.1 minutes on 8 cores (100 CPU-minutes), before the fine line was drawn. The extracted line adds about 40 CPU-minutes to the fine bench alone, and the other benches were not timed again. The `minutes` of the sweep is set to 15, three times its measured wall time.
+The last whole `.ci/run` on a clean clone before these changes took 13.1 minutes on 8 cores. The extracted line, the idle bench and its fault raise that to an estimated 45 to 50 minutes, over the 30 minutes the project aims at. The `minutes` of the sweep is set to 30.
