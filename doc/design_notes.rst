@@ -62,3 +62,6 @@ Ring operating point at ss_cold
 
 Layout details
   The generator's 0.15/0.5 um always-on device with one gate contact breaks M1.b by itself, so it is drawn with ``gate_to_polycont 0.30``. Joining each inner contact of the enable device only to the matching contact of the input device left every finger pair a separate device for LVS, so a metal2 bar joins them. The generator labels only some contacts of a multi-finger device, so contact positions are taken from the first two contacts and the pitch. The contact roles are counted from the keeper's end, so a cell with an odd finger count keeps its keeper on an inner node.
+
+Fine DNL on the extracted line
+  With the cells of ten and nine fingers and the fine line extracted, one of 80 mismatch runs misses the DNL row (0.608 LSB at ss_cold, sample 11; worst 0.52 at tt, 0.59 at ss_hot, 0.43 at ff_cold, from the sign-off configuration's fine bench). The nominal runs already show -0.18 to -0.20 LSB on the last step at every corner, against under 0.1 on the schematic. The fine bench loads the line's output with the level shifter alone, while the top level adds the 8 fF feedback wire and the select's gate, so the last stage drives a lighter node than the stages before it, whose drawn nodes now carry 13.7 fF. The bench's output load must follow the top level, and the last stage's load should match a stage node in the layout.
