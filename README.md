@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (stopped before its pin bench at ss_cold, its ring bench at ff_cold and its idle bench had finished; those cells are blank or come from the single-bench runs named below), with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The model is not built. Margins are the distance to the limit at the worst corner.
+The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (the ring at ff_cold from the clean-clone `.ci/run`; cells left blank had not finished when this page was written), with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The model is not built. Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
@@ -34,11 +34,11 @@ The figures below come from one `signoff run signoff/anchron.toml` over the four
 | rise minus fall at the pad, worst code (ps) | 80 | 13.2 | 41.0 | | 29.2 | 39.0 ps (ss_hot) |
 | core power at 200 MHz (mW) | 0.6 at tt | 0.552 | 0.426 | | 0.715 | 0.048 mW (tt) |
 | I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | | 18.9 | |
-| ring period P0 (ns) | | 3.59 | 5.78 | 5.80 | | |
-| ring period P7 (ns) | | 3.68 | 5.93 | 5.96 | | |
-| ring step against direct step (%) | 5 | 0.68 | 0.63 | 0.31 | | 4.3 % (tt) |
-| ring start (ns) | 10 | 5.4 | 8.7 | 8.7 | | 1.3 ns (ss_cold) |
-| pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | | met |
+| ring period P0 (ns) | | 3.59 | 5.78 | 5.80 | 2.35 | |
+| ring period P7 (ns) | | 3.68 | 5.93 | 5.96 | 2.41 | |
+| ring step against direct step (%) | 5 | 0.68 | 0.63 | 0.31 | 0.75 | 4.25 % (ff_cold) |
+| ring start (ns) | 10 | 5.4 | 8.7 | 8.7 | 3.5 | 1.3 ns (ss_cold) |
+| pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
 | first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.064 | 0.347 | | | 0.15 LSB (ss_hot) |
 | spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | | | met |
 | smallest step of the 64-code sweep (ps) | at least 0 | 6.28 | | | | 6.28 ps |
