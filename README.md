@@ -21,17 +21,17 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (the ring at ff_cold from the clean-clone `.ci/run`; cells left blank had not finished when this page was written), with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The model is not built. Margins are the distance to the limit at the worst corner.
+The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (the ring at ff_cold from the clean-clone `.ci/run`; cells left blank had not finished when this page was written). In that run the pin and idle benches found no operating point at ss_cold, so their rows have no value there and stand in `signoff/pending`, with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The model is not built. Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
-| pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 | met |
+| pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | no value | 0 | open at ss_cold |
 | fine step (ps) | 1.5 to 12 | 6.53 | 10.63 | 10.97 | 4.21 | 1.03 ps (ss_cold) |
 | worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.52 | 0.59 | 0.61 | 0.43 | missed by 0.008 (ss_cold, 1 of 80 runs) |
 | boundary step, smallest (LSB) | at least 0.2 | 1.08 | 0.74 | 0.42 | 1.42 | 0.22 LSB (ss_cold) |
 | boundary step, largest (LSB) | at most 1.8 | 1.41 | 1.10 | 0.70 | 1.79 | 0.014 LSB (ff_cold) |
 | largest A-to-B lag at t0 and t1 (LSB) | | 1.00 | 0.90 | 0.69 | 1.25 | |
-| rise minus fall at the pad, worst code (ps) | 80 | 13.2 | 41.0 | | 29.2 | 39.0 ps (ss_hot) |
+| rise minus fall at the pad, worst code (ps) | 80 | 13.2 | 41.0 | no value | 29.2 | 39.0 ps (ss_hot); open at ss_cold |
 | core power at 200 MHz (mW) | 0.6 at tt | 0.552 | 0.426 | | 0.715 | 0.048 mW (tt) |
 | I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | | 18.9 | |
 | ring period P0 (ns) | | 3.59 | 5.78 | 5.80 | 2.35 | |
@@ -39,7 +39,7 @@ The figures below come from one `signoff run signoff/anchron.toml` over the four
 | ring step against direct step (%) | 5 | 0.68 | 0.63 | 0.31 | 0.75 | 4.25 % (ff_cold) |
 | ring start (ns) | 10 | 5.4 | 8.7 | 8.7 | 3.5 | 1.3 ns (ss_cold) |
 | pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
-| first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.064 | 0.347 | | | 0.15 LSB (ss_hot) |
+| first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.064 | 0.347 | no value | | 0.15 LSB (ss_hot); open at ss_cold |
 | spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | | | met |
 | smallest step of the 64-code sweep (ps) | at least 0 | 6.28 | | | | 6.28 ps |
 
