@@ -65,3 +65,6 @@ Layout details
 
 Fine DNL on the extracted line
   With the cells of ten and nine fingers and the fine line extracted, one of 80 mismatch runs misses the DNL row (0.608 LSB at ss_cold, sample 11; worst 0.52 at tt, 0.59 at ss_hot, 0.43 at ff_cold, from the sign-off configuration's fine bench). The nominal runs already show -0.18 to -0.20 LSB on the last step at every corner, against under 0.1 on the schematic. The fine bench loads the line's output with the level shifter alone, while the top level adds the 8 fF feedback wire and the select's gate, so the last stage drives a lighter node than the stages before it, whose drawn nodes now carry 13.7 fF. The bench's output load must follow the top level, and the last stage's load should match a stage node in the layout.
+
+Operating point of the resized line
+  With the ten- and nine-finger cells and the extracted fine line, the clean-clone ``.ci/run`` found no operating point at ss_cold in the pin and idle benches (gmin and source stepping failed, then the transient fallback stopped with a time step too small), and the ring bench at tt converged only through the transient fallback, which the tool notes warn can leave latches unsettled. The ring bench at ss_cold converged with KLU and a 1 Tohm shunt. The cause is not found yet. The ring figures at tt (step error 0.68 %, start 5.4 ns) are kept, but they start from that fallback state.
