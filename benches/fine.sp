@@ -1,4 +1,4 @@
-fine line: tap-mux output stage into anchron_fine, level shifter input as load
+fine line: tap-mux output stage into anchron_fine, loaded as at the top level
 .param fb0=0 fb1=0 fb2=0
 .csparam vmid={vdd/2}
 Vdd vdd 0 {vdd}
@@ -19,11 +19,15 @@ Xmux t0 0 0 0 0 0 0 0 0 0 0 fin vdd 0 anchron_tapmux
 
 Xfine fin fout f0 f1 f2 vdd 0 anchron_fine
 
-* level shifter, pad side loaded by the driver's first gates
+* output loaded as in the top level, or the last step comes out short
 Vio vddio 0 {vddio}
 Xls fout vdd outp outn vdd 0 vddio 0 anchron_ls
 Cop outp 0 10f
 Con outn 0 10f
+Cw_fb fout 0 8f
+Xsel 0 fout vdd 0 sel_out sel_clk vdd 0 anchron_select
+Xload_f fout load_out 0 vdd vdd 0 anchron_cell_fast
+Xload_s fout load_out 0 vdd vdd 0 anchron_cell_slow
 
 .save v(in) v(fout)
 
@@ -40,7 +44,7 @@ while code < 8
 
   * the second period is measured: the first edges still carry the operating
   * point's charge on the floating inner nodes of the disabled cells
-  tran 10p 8.5n
+  tran 10p 7.8n
   meas tran tr{$&code} trig v(in) val=$&vmid rise=2 targ v(fout) val=$&vmid fall=2
   meas tran tf{$&code} trig v(in) val=$&vmid fall=2 targ v(fout) val=$&vmid rise=2
   let rise_ps = tr{$&code} * 1e12

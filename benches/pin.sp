@@ -29,6 +29,13 @@ Vpark_b park_b 0 {vdd}
 
 Xdut in pad c0 c1 c2 c3 c4 c5 pin_en ring_en park_b ring_clk vdd 0 vddio 0 anchron
 
+* Newton's iteration from 0 V through some sixty high-gain stages failed at some corners
+* and codes. Each block output starts at its level for a low input, which holds at t = 0.
+.nodeset v(xdut.pin_buf)=0 v(xdut.line_in)=0 v(xdut.a_in)=0 v(xdut.b_in)={vdd}
++ v(xdut.t0)=0 v(xdut.t1)=0 v(xdut.t2)=0 v(xdut.t3)=0 v(xdut.t4)=0 v(xdut.t5)=0
++ v(xdut.t6)=0 v(xdut.t7)=0 v(xdut.mux_out)={vdd} v(xdut.fine_out)={vdd}
++ v(xdut.out_p)=0 v(xdut.out_n)={vddio} v(pad)=0 v(ring_clk)={vdd}
+
 * pad: 5 pF and the bond wire's few pF of estimate are lumped into one load
 Cpad pad 0 5p
 

@@ -37,6 +37,14 @@ Vc4 c4 c3 0
 Vc5 c5 c3 0
 
 Xdut in pad c0 c1 c2 c3 c4 c5 pin_en ring_en park_b ring_clk vdd 0 vddio 0 anchron
+
+* Newton's iteration from 0 V through some sixty high-gain stages failed at some corners
+* and codes. Each block output starts at its level for a low input, which holds at t = 0.
+.nodeset v(xdut.pin_buf)=0 v(xdut.line_in)=0 v(xdut.a_in)=0 v(xdut.b_in)={vdd}
++ v(xdut.t0)=0 v(xdut.t1)=0 v(xdut.t2)=0 v(xdut.t3)=0 v(xdut.t4)=0 v(xdut.t5)=0
++ v(xdut.t6)=0 v(xdut.t7)=0 v(xdut.mux_out)={vdd} v(xdut.fine_out)={vdd}
++ v(xdut.out_p)=0 v(xdut.out_n)={vddio} v(pad)=0 v(ring_clk)={vdd}
++ v(half)=0 v(half_b)={vdd} v(divided)=0 v(divided_b)={vdd}
 Cpad pad 0 5p
 
 * divide-by-four on kit flip-flops, held in reset outside self-test

@@ -11,8 +11,8 @@ XMNE n1 en vss vss sg13_lv_nmos w=18.0u l=0.15u ng=10
 * inverter in parallel with the enabled one, which the step sizing absorbs.
 XMPK p1 vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 XMNK n1 vdd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-* input pair on the output, eight fingers of 0.45 and 0.3 um
-* The slow cell has seven of the same fingers, so the slow-to-fast ratio is a finger count
+* input pair on the output, ten fingers of 0.4 and 0.3 um
+* The slow cell has nine of the same fingers, so the slow-to-fast ratio is a finger count
 * that holds over corners. Fingers of two widths drifted apart by 13 % from ff to ss_cold.
 * L is 0.15 um because the kit's 2 nm sigma on L, not the area, sets the step's mismatch.
 * At 0.13 um the DNL sigma was 0.19 LSB, and 30 % more width left it there.

@@ -1,6 +1,6 @@
 * Anchron slow tristate inverter
 .subckt anchron_cell_slow in out en en_b vdd vss
-* the fast cell with seven of its eight fingers in every device
+* the fast cell with nine of its ten fingers in every device
 XMPE p1 en_b vdd vdd sg13_lv_pmos w=21.6u l=0.15u ng=9
 XMNE n1 en vss vss sg13_lv_nmos w=16.2u l=0.15u ng=9
 * keepers as in the fast cell, not scaled: they are already at minimum width

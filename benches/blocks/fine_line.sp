@@ -19,11 +19,15 @@ Xmux t0 0 0 0 0 0 0 0 0 0 0 fin vdd 0 anchron_tapmux
 
 Xfine fin fout f0 f1 f2 vdd 0 anchron_fine
 
-* level shifter, pad side loaded by the driver's first gates
+* output loaded as in the top level, or the last step comes out short
 Vio vddio 0 {vddio}
 Xls fout vdd outp outn vdd 0 vddio 0 anchron_ls
 Cop outp 0 10f
 Con outn 0 10f
+Cw_fb fout 0 8f
+Xsel 0 fout vdd 0 sel_out sel_clk vdd 0 anchron_select
+Xload_f fout load_out 0 vdd vdd 0 anchron_cell_fast
+Xload_s fout load_out 0 vdd vdd 0 anchron_cell_slow
 
 .save v(in) v(fout) v(xfine.n3) v(xfine.n4)
 
