@@ -46,6 +46,12 @@ Vpark_b park_b 0 {{vdd}}
 Xdut in pad c0 c1 c2 c3 c4 c5 pin_en ring_en park_b ring_clk vdd 0 vddio 0 anchron
 Cpad pad 0 5p
 
+* block outputs start at their levels for a low input, as in the pin bench
+.nodeset v(xdut.pin_buf)=0 v(xdut.line_in)=0 v(xdut.a_in)=0 v(xdut.b_in)={{vdd}}
++ v(xdut.t0)=0 v(xdut.t1)=0 v(xdut.t2)=0 v(xdut.t3)=0 v(xdut.t4)=0 v(xdut.t5)=0
++ v(xdut.t6)=0 v(xdut.t7)=0 v(xdut.mux_out)={{vdd}} v(xdut.fine_out)={{vdd}}
++ v(xdut.out_p)=0 v(xdut.out_n)={{vddio}} v(pad)=0 v(ring_clk)={{vdd}}
+
 .save v(in) v(pad)
 
 .control

@@ -12,8 +12,8 @@ Xdriver out_p out_n pad vddio vssio anchron_driver
 * wires between blocks
 * feedback from the fine line back to the select, 40 um
 Cw_fb fine_out vss 8f
-* A disabled fast and slow cell give the last fine stage the gate load of a stage node.
-* Without them its step came out 0.12 LSB short.
+* A disabled fast and slow cell load the line's output like a stage node.
+* Without them the last fine step came out 0.12 LSB short.
 Xload_f fine_out load_out vss vdd vdd vss anchron_cell_fast
 Xload_s fine_out load_out vss vdd vdd vss anchron_cell_slow
 * level-shifter outputs to the driver, 20 um each

@@ -70,4 +70,4 @@ Operating point of the resized line
   With the ten- and nine-finger cells and the extracted fine line, the clean-clone ``.ci/run`` found no operating point at ss_cold in the pin and idle benches (gmin and source stepping failed, then the transient fallback stopped with a time step too small), and the ring bench at tt converged only through the transient fallback, which the tool notes warn can leave latches unsettled. The ring bench at ss_cold converged with KLU and a 1 Tohm shunt. The failure followed the code and the solver, not a block: at ss_cold only code 0 failed in the pin bench (codes 7, 56 and 63 converged by gmin stepping), and each block alone, and every whole circuit with one block group left out, converged at code 0. No node lacks a DC path (every node of every cell and of the extracted line was checked for a source or drain connection), and with the input low every node is driven, so the circuit has one operating point. ngspice reported the singular matrix at nodes inside the device models (the noise node of a fine-line nmos, the source and gate nodes of the driver's devices) or at a disabled cell's inner node, and which of KLU, the default solver, with or without the 1 Tohm shunt, failed changed from case to case: in 48 operating points (pin bench at codes 0 and 56 and the ring bench, four corners, four solver settings, runs outside the repository) each setting failed or needed the transient fallback somewhere. We take it that Newton's iteration from all nodes at 0 V through some sixty inverting stages of high gain, in models without voltage limiting, steps into regions where a model gives no usable derivative. The cure is a start, not a new solver: the pin, idle and ring benches set each block's output to its logic level for a low input (``.nodeset``), which holds at t = 0, and the solver then finds the same operating point from there. With KLU and the shunt kept, all twelve whole-circuit cases of that matrix converged by gmin or source stepping, and the pin bench at ss_cold gave its rows again (rise minus fall 15.8 ps, no missed edge, schematic of the other blocks with the fine line extracted, ``signoff sim``).
 
 Last fine step short
-  With the fine bench loading the line's output as the top level does (level shifter, 8 fF feedback wire, the select's ring gate), the last step was still 0.11 to 0.12 LSB short at every corner (fine line extracted, no mismatch), against 0.18 to 0.20 with the shifter alone. An inner stage node carries 16.5 fF of drawn wire and coupling and the gates of the next stage's fast and slow cells; the output node carries 8.5 fF of drawn wire and no such gates. A disabled fast and slow cell on the line's output, in the top level, give it the gate load of a stage node: the last step is then 0.04 (tt) and 0.06 LSB (ss_cold) short, and the fine step rises from 6.61 to 6.70 ps at tt and from 11.09 to 11.19 ps at ss_cold (fine bench, runs outside the repository).
+  With the fine bench loading the line's output as the top level does (level shifter, 8 fF feedback wire, the select's ring gate), the last step was still 0.11 to 0.12 LSB short at every corner (fine line extracted, no mismatch), against 0.18 to 0.20 with the shifter alone. An inner stage node carries 16.5 fF of drawn wire and coupling and the gates of the next stage's fast and slow cells; the output node carries 8.5 fF of drawn wire and no such gates. Stage 7 is always fast, so the last step is stage 6's, and we take it that stage 7's delay follows the slope stage 6 hands it more strongly on a light load (not simulated separately). A disabled fast and slow cell on the line's output, in the top level, give that node the gate load of a stage node: the last step is then 0.04 (tt) and 0.06 LSB (ss_cold) short, and the fine step rises from 6.61 to 6.70 ps at tt and from 11.09 to 11.19 ps at ss_cold (fine bench, runs outside the repository).

@@ -80,7 +80,7 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - 14
      - The coarse step was 9.4 to 10.4 fine steps against 7.2 to 8.8, so both boundary rows failed. The slow cell's fingers were 8/9 as wide as the fast cell's, and the narrow fingers moved the slow-to-fast ratio by 13 % between ff_cold and ss_cold.
      - high
-     - Slow and fast cells of seven and eight equal fingers, couplers at a tenth of a fast cell, and the splitter's inverter sized for no lag at ss.
+     - Slow and fast cells of equal fingers, so the ratio is a finger count (nine and ten on the final cells, sized for the extracted line), couplers at a tenth of a fast cell, and the splitter's inverter sized for no lag at ss.
      - boundary bench at all four corners
    * - 15
      - Fine DNL under mismatch reached 0.85 LSB (12 of 80 runs outside 0.6).
@@ -90,7 +90,7 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - 16
      - Extraction moves the coarse-to-fine ratio. 1 fF more on an extracted fine node of about 20 fF moves it by 5 %.
      - high
-     - The fine line is extracted first, and the coarse nodes are given the extracted fine node's wiring load before the coarse line is frozen. The boundary rows are met with the fine line extracted.
+     - The fine line was drawn and extracted before the coarse line was frozen. Its stage node carried 13.7 fF of wiring, far above the estimate, and loading the coarse nodes alike left the fine step over 12 ps at ss_cold, so the cells went to ten and nine fingers with the coarse nodes at their estimated load. The boundary rows are met with the fine line extracted, and the ratio spreads by about 15 % over the corners.
      - boundary bench with the layout of anchron_fine, four corners
    * - 17
      - The input buffer, select, splitter and both decoders had no reason beside their sizes.
@@ -100,8 +100,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - 18
      - With the seven-finger slow cell and the keepers, the ring bench found no operating point at ss_cold (singular matrix at a fine-line cell's inner node), so the ring rows had no value there. Removing the keepers or giving the slow cell eight fingers converged it.
      - high
-     - A 1 Tohm shunt on every node beside KLU. With ring_en low every node is driven, so no second state is hidden by it.
-     - ring bench at ss_cold
+     - A 1 Tohm shunt on every node beside KLU. With the ten- and nine-finger cells the pin and idle benches then failed at ss_cold and the ring at tt needed the transient fallback, with the singular matrix at model-internal nodes, so the whole-circuit benches now start the iteration from each block output's logic level (nodesets) and keep KLU and the shunt. With the input low every node is driven, so the circuit has one operating point and no second state is hidden by the start.
+     - pin, idle and ring benches at all four corners
    * - 19
      - The keepers restore a disabled cell's inner nodes in nanoseconds, because the 6x enable pair gives those nodes a large capacitance. In a ten-stage chain at ss_hot an edge after 5 to 200 ns of idle came out 1.2 to 1.6 ps late and one after a 1 ns pulse 7.5 ps early. Through the front end, coarse line and fine line at ss_hot that was +3.4 to +4.1 ps after 200 ns (0.41 LSB) and -17 to -18 ps after a 1 ns pulse (1.8 LSB), with the eight- and seven-finger cells.
      - medium
