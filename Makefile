@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff layout layout-png sweep sim idle-long blocks crossings crossing-runs lock clean
+.PHONY: all check setup test signoff layout layout-png sweep sim idle-long logic blocks crossings crossing-runs lock clean
 
 all: check
 
@@ -48,6 +48,10 @@ sim:
 # the idle bench with a 5 us idle at tt, outside CI
 idle-long:
 	signoff sim $(CONFIG) idle --corner tt --at idle=5u --out build/signoff/idle-long
+
+# the self-test logic: synthesis, its Icarus bench around the model and the reset test
+logic:
+	$(PYTHON) -m anchron.logic
 
 # block benches of each group at one corner
 blocks:

@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - Self-test changed the coarse code while edges were in the line, leaving three edges in the ring and a step a third of the real one.
      - high
      - Separate pin_en and ring_en. Block the pin, wait, set coarse 7, wait, close the ring. Only the fine code changes while the ring runs.
-     - ring bench, entering from code 0 with the pin toggling; the logic bench (not built)
+     - ring bench, entering from code 0 with the pin toggling; logic bench, three-edge cases
    * - DR4
      - The level shifter followed the ring in self-test and put a sub-GHz clock on the pad.
      - medium
@@ -41,12 +41,12 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - A 12-bit counter wraps at ff_cold, and a stopped ring divides by zero.
      - medium
      - 16-bit counters, flags for zero, overflow and implausible counts.
-     - logic bench (not built)
+     - logic bench, cases dr6_fastest, dr6_three_edge_fastest, dr6_overflow and dr6_zero_count
    * - DR7
      - A window of 2^10 reference cycles moves the reported step by 4 % at ss_hot.
      - medium
      - A window of 2^13 cycles of 50 MHz.
-     - logic bench (not built)
+     - logic bench, cases dr7_tt, dr7_ss_hot, dr7_ss_cold and dr7_ff_cold
    * - DR8
      - The coarse to fine ratio drifts when the slow cell is not a scaled fast cell or the nodes are loaded differently. The boundary step moves about 8 LSB per relative change of Tslow/Tfast - 1.
      - medium
@@ -61,12 +61,12 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - Parking forces the pad high, so a pin idling low goes high for the whole self-test. On exit, raising pin_en and park_b together drops a high pad until the level crosses both lines.
      - medium
      - The pad parks high, and self-test starts with the pin held high. On exit pin_en rises two ref_clk cycles before park_b.
-     - ring bench (pad held high from ring enable to the end of exit, row pad_parked); the logic (not built)
+     - ring bench (pad held high from ring enable to the end of exit, row pad_parked); logic bench, order checks at every exit
    * - 11
      - The planned 1.0 to 4.0 ns plausibility window accepts a three-edge ring at ss_hot and rejects a good slow ring.
      - medium
      - Set the bounds from the ring's fastest P0 and slowest P7 with margin, and keep the lower bound above a third of the slowest period. On the schematic (ring bench, all four corners) P0 is 2.13 ns at ff_cold and P7 is 5.30 ns at ss_cold, so a third of the slowest period is 1.77 ns.
-     - ring bench prints P0 and P7 at every corner; the logic bench (not built)
+     - ring bench prints P0 and P7 at every corner; logic bench, cases plausible_range, range_* and beyond_*
    * - 12
      - The delay depended on the input's history. At code 36 an edge after 200 ns of idle reached the pad 20.5 ps late at tt and 51.5 ps late at ss_hot (3.6 and 5.5 LSB). Each line stage's disabled cell kept floating inner nodes between its enable and input pairs, which shared charge with the output and leaked while the line idled. The tap mux taps, with the enable pair on the output, kept a floating inner node too.
      - high
