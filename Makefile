@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff layout layout-png sweep sim idle-long logic blocks crossings crossing-runs lock clean
+.PHONY: all check setup test signoff layout layout-png sweep sim idle-long logic flow blocks crossings crossing-runs lock clean
 
 all: check
 
@@ -52,6 +52,10 @@ idle-long:
 # the self-test logic: synthesis, its Icarus bench around the model and the reset test
 logic:
 	$(PYTHON) -m anchron.logic
+
+# the self-test logic through the stock ORFS flow to routing, into build/flow
+flow:
+	$(PYTHON) -m anchron.flow
 
 # block benches of each group at one corner
 blocks:

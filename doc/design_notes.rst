@@ -71,3 +71,12 @@ Operating point of the resized line
 
 Last fine step short
   With the fine bench loading the line's output as the top level does (level shifter, 8 fF feedback wire, the select's ring gate), the last step was still 0.11 to 0.12 LSB short at every corner (fine line extracted, no mismatch), against 0.18 to 0.20 with the shifter alone. An inner stage node carries 16.5 fF of drawn wire and coupling and the gates of the next stage's fast and slow cells; the output node carries 8.5 fF of drawn wire and no such gates. Stage 7 is always fast, so the last step is stage 6's, and we take it that stage 7's delay follows the slope stage 6 hands it more strongly on a light load (not simulated separately). A disabled fast and slow cell on the line's output, in the top level, give that node the gate load of a stage node: the last step is then 0.04 (tt) and 0.06 LSB (ss_cold) short, and the fine step rises from 6.61 to 6.70 ps at tt and from 11.09 to 11.19 ps at ss_cold (fine bench, runs outside the repository).
+
+Clock tree crash on the ring divider
+  With ring_half defined at half_reg/Q_N, where the first divider flop drives the second flop's clock and its own D, the ORFS clock tree step ended in a segmentation fault right after it skipped ring_clk (one sink). Defining ring_half at divided_reg's clock pin crashed it too. ring_quarter at divided_reg/Q built normally. The SDC now creates ring_half only when ``::clock_tree_built`` is set, and the flow's post-tree hook sets it, reads the SDC again and runs the timing repair. Before the tree only divided_reg's own toggle path is untimed.
+
+Clock groups read twice
+  On the second reading of the SDC after the tree, the first, unnamed clock group (without ring_half) stayed beside the new one, and in that session ring_en into divided_reg's reset was timed as a recovery path from ref_clk to ring_half. The repair inserted 4 buffers and upsized 12 cells on ring_en and still reported -0.9 ns. The same design loaded afresh showed no such path. The group is now named ``ring_crossing``, so the second reading replaces it, and the repair sees no crossing.
+
+Detailed routing time
+  At a core use of 45 % and a placement density of 0.65 the detailed router started with 914 violations, mostly Metal2 spacing and shorts at pin access, and needed 231 s on two cores, although global routing used 12 % of the resources. At 35 % and 0.5 it started with 858 and took 142 s, and at 30 % and 0.4 it took 123 s. The flow uses 35 % and 0.5 (runs of the flow differing only in these settings, tracks and layer adjustment as in the kit's notes).

@@ -220,3 +220,81 @@ Monitors in the testbench check the order of the pins on every change: ring_en r
 The run of ``signoff sim signoff/anchron.toml logic`` printed 0 failed checks in 45 cases, 0 unknown outputs after reset and 0.0113 % as the largest period error (limit 1 %). The step errors of the DR7 cases were +0.14 % (tt), -0.83 % (ss_hot), -0.47 % (ss_cold) and +0.63 % (ff_cold). The command took 41 s of CPU, of which the testbench takes about 35 s.
 
 The planted fault ``tests/faults/logic_park_before_pin.patch`` raises park_b one cycle before pin_en at the exit, and the bench then reports 31 failed checks.
+
+Flow
+----
+
+``python3 -m anchron.flow`` (``make flow``) runs the stock ORFS flow in ``$FLOW_HOME`` on ``flow/config.mk`` for the ihp-sg13g2 platform, from the RTL through detailed routing to the final report, which extracts the parasitics. It works in ``$SIGNOFF_DIR`` under signoff and in ``build/flow`` otherwise. The flow repairs and times both Liberty corners of sg13g2_stdcell, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), and the SDC sets a 5 % derate, early and late, on cells and nets.
+
+The command prints the worst setup and hold slack over both corners and the violations left by the detailed router. A hook of the final report (``flow/corner_slack.tcl``) writes ``6_corner_slack.rpt`` with the worst endpoint of each path group at each corner. Setup takes the setup, recovery and max-delay checks, and hold takes the hold and removal checks. The violation count is read from the router's DRC report and must agree with the last count in the router's log. A failed step, a missing report or a line that cannot be read makes the command fail.
+
+Synthesis is ORFS's own, with the slang frontend. Ahead of it, a hook in the canonicalize step (``flow/ring_divider.tcl``) maps the divide-by-four on sg13g2_dfrbp_1, as in the logic bench's netlist and the ring bench: the first flop's Q_N clocks the second flop and feeds back to its own D. The hook names the two flops ``half_reg`` and ``divided_reg`` so that the SDC can find them. Every other flop is sg13g2_dfrbpq_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - clock
+     - defined on
+     - period
+   * - ref_clk
+     - port ref_clk
+     - 20 ns
+   * - ring_clk
+     - port ring_clk
+     - 2.2 ns, against the ring's fastest period of 2.35 ns (ff_cold)
+   * - ring_half
+     - half_reg/Q_N, ring_clk divided by 2
+     - 4.4 ns, created once the clock tree is built
+   * - ring_quarter
+     - divided_reg/Q, ring_clk divided by 4
+     - 8.8 ns, clocks the Gray counter
+
+ref_clk and the ring clocks are asynchronous groups. We timed one routed result of this flow without the groups to see what crosses. The only ring paths into ref_clk end at gray_sync's first stage, and the only ref_clk paths into the ring domain are ring_en into the ring flops' resets, which are released while ring_clk rests. Note that the groups leave the skew between the Gray bits unbounded, which the 8.8 ns of ring_quarter easily covers in a block of this size.
+
+The reset needs the exceptions below. Each is written with its reason in the SDC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 30 38
+
+   * - exception
+     - paths
+     - reason
+   * - set_max_delay of one ref_clk cycle (ignoring clock latency), no hold check
+     - rst_n to the resets of reset_meta and reset_n_status
+     - rst_n is released at any time, and these two flops synchronise the release
+   * - the same
+     - rst_n to the reset of ring_en
+     - released while reset_n_status still holds ring_en's D low
+   * - false path for the fall through reset_n_status/Q
+     - to D of code, pin_en, park_b and ring_en
+     - reset_n_status falls only when rst_n clears it, between edges, and either value is safe at the next edge (see Reset). Its rise at the release stays timed.
+   * - the same
+     - to D of reset_seen_meta
+     - first stage of the sequence's own synchroniser of the reset
+
+The clock tree step needed two changes to the stock flow. The tree builder crashes on a generated clock at half_reg/Q_N, so ring_half is created only once the tree is built. ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads the SDC again and runs the timing repair that the stock step then skips (``SKIP_CTS_REPAIR_TIMING``). The clock group has a name, so that the second reading replaces it. The remaining settings follow the kit's notes on closing: leaf clusters of 8 sinks and buffers every 100 um for the fanout limit of 8, routing tracks on the cells' grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5), a global-route layer adjustment of 0.3, fill cells without decaps and a hold margin of 0.1 ns. The core is 35 % used, with a placement density of 0.5.
+
+With both corners in one session, the source latency of ring_half (half_reg's clock to Q_N) is taken from the slow corner for max paths and from the fast corner for min paths, at both corners. half_reg's own toggle path, the worst setup path, is therefore timed pessimistically at the fast corner.
+
+The run of ``signoff sim signoff/anchron.toml flow`` printed a setup slack of 1.643 ns, a hold slack of 0.115 ns and 0 route violations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - corner
+     - setup slack (ns)
+     - hold slack (ns)
+     - worst path
+   * - slow
+     - 1.643
+     - 0.218
+     - setup: half_reg's toggle in a 2.2 ns ring_clk cycle
+   * - fast
+     - 1.800
+     - 0.115
+     - hold: reset_seen_meta to reset_n_state
+
+In that run the routed block had 2,951 cells (323 flops) and 44,482 um² of cell area. The flow took 228 s of wall time and 384 s of CPU time on two cores, of which detailed routing took 149 s.

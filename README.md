@@ -45,7 +45,7 @@ The figures below come from one `signoff run signoff/anchron.toml` over the four
 
 The fine step's mismatch sigma is 0.45 ps at tt, 0.86 ps at ss_hot, 0.96 ps at ss_cold and 0.25 ps at ff_cold (stretch limit 0.5 ps). The idle figures come from `signoff sim signoff/anchron.toml idle --corner tt,ss_hot` on the same design. The sweep puts the path from pin to pad at 2.51 ns for code 0 at tt, with a mean step of 6.88 ps over the 63 steps. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The fine DNL misses its limit in one run of 80, and stands in `signoff/pending` with its attempts and cause, which CI prints with the rest of the open rows and the parts not yet built.
 
-The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In `signoff sim signoff/anchron.toml logic` it printed 0 failed checks in 45 cases (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0105 % as the largest error of a reported ring period (counter_report, limit 1 %). Its ORFS flow is not built yet.
+The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In `signoff sim signoff/anchron.toml logic` it printed 0 failed checks in 45 cases (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0105 % as the largest error of a reported ring period (counter_report, limit 1 %). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate. In `signoff sim signoff/anchron.toml flow` it printed 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations.
 
 The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction and the planted layout fault. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies, and the locked row is judged in `signoff/anchron.toml` on the same extracted line. Its fine-step row stays open there, because the bench wraps the line in blocks that are not drawn.
 
@@ -53,7 +53,7 @@ The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at
 
 ## Running it
 
-The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with its built-in `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement scripts.
+The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement scripts.
 
 | command | what it does |
 |---|---|
@@ -65,6 +65,7 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 | `make layout` | draws the fine line and decoder into `build/layout/anchron_fine.gds` (`make layout-png` renews the picture in `doc/`) |
 | `make idle-long` | the idle bench with a 5 µs idle at tt, outside CI |
 | `make logic` | synthesises the self-test logic, then runs its testbench and reset test in Icarus and prints the logic figures |
+| `make flow` | runs the self-test logic through the ORFS flow to routing in `build/flow` and prints its slack and route violations |
 
 ## Layout of the repository
 
@@ -73,8 +74,9 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
 | `benches/` | the sign-off decks (fine, boundary, pin, ring, idle), the block decks in `benches/blocks/` and the self-test logic's testbenches in `benches/logic/` |
 | `rtl/` | the self-test logic, SystemVerilog |
+| `flow/` | the ORFS design files of the self-test logic: configuration, SDC and the flow's hooks |
 | `model/` | the real-number model of the cell |
-| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the logic bench command and the crossing table |
+| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the logic and flow bench commands and the crossing table |
 | `layout/` | the Magic script that draws the fine line and decoder |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -94,5 +96,6 @@ Measured with `signoff sim` on this machine, one ngspice thread a run, with the 
 | idle | 4, and 4 more under the planted keeper fault | about 7 min |
 | sweep | 1 (tt) | 4 processes, about 10 min wall |
 | logic | 1, and 1 more under the planted logic fault | 35 s (synthesis, testbench, reset tests), one process |
+| flow | 1 | 3.8 min wall, 6.4 min of CPU on two cores (detailed routing 2.5 min) |
 
 The last whole `.ci/run` on a clean clone before these changes took 13.1 minutes on 8 cores. The extracted line, the idle bench and its fault raise that to an estimated 45 to 50 minutes, over the 30 minutes the project aims at. The `minutes` of the sweep is set to 30.
