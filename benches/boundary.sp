@@ -23,8 +23,8 @@ Xcoarse a_in b_in t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 anchron_coarse
 Xtapmux t0 t1 t2 t3 t4 t5 t6 t7 c3 c4 c5 mux_out vdd 0 anchron_tapmux
 Xfine mux_out fine_out c0 c1 c2 vdd 0 anchron_fine
 Cw_fb fine_out 0 8f
-Xload_f fine_out load_out 0 vdd vdd 0 anchron_cell_fast
-Xload_s fine_out load_out 0 vdd vdd 0 anchron_cell_slow
+XMLP vdd fine_out vdd vdd sg13_lv_pmos w=7.6u l=0.15u ng=19
+XMLN 0 fine_out 0 0 sg13_lv_nmos w=5.7u l=0.15u ng=19
 Xls fine_out vdd out_p out_n vdd 0 vddio 0 anchron_ls
 Cout_p out_p 0 10f
 Cout_n out_n 0 10f

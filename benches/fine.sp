@@ -26,8 +26,8 @@ Cop outp 0 10f
 Con outn 0 10f
 Cw_fb fout 0 8f
 Xsel 0 fout vdd 0 sel_out sel_clk vdd 0 anchron_select
-Xload_f fout load_out 0 vdd vdd 0 anchron_cell_fast
-Xload_s fout load_out 0 vdd vdd 0 anchron_cell_slow
+XMLP vdd fout vdd vdd sg13_lv_pmos w=7.6u l=0.15u ng=19
+XMLN 0 fout 0 0 sg13_lv_nmos w=5.7u l=0.15u ng=19
 
 .save v(in) v(fout)
 

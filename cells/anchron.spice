@@ -12,10 +12,11 @@ Xdriver out_p out_n pad vddio vssio anchron_driver
 * wires between blocks
 * feedback from the fine line back to the select, 40 um
 Cw_fb fine_out vss 8f
-* A disabled fast and slow cell load the line's output like a stage node.
-* Without them the last fine step came out 0.12 LSB short.
-Xload_f fine_out load_out vss vdd vdd vss anchron_cell_fast
-Xload_s fine_out load_out vss vdd vdd vss anchron_cell_slow
+* line output loaded like a stage node, or the last fine step comes out short
+* MOS capacitors as large as a fast and a slow cell's input pairs (19 fingers). Disabled
+* cells gave the same load, but their floating output remembered the last idle.
+XMLP vdd fine_out vdd vdd sg13_lv_pmos w=7.6u l=0.15u ng=19
+XMLN vss fine_out vss vss sg13_lv_nmos w=5.7u l=0.15u ng=19
 * level-shifter outputs to the driver, 20 um each
 Cw_out_p out_p vssio 4f
 Cw_out_n out_n vssio 4f

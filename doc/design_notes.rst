@@ -70,13 +70,5 @@ Operating point of the resized line
   With the ten- and nine-finger cells and the extracted fine line, the clean-clone ``.ci/run`` found no operating point at ss_cold in the pin and idle benches (gmin and source stepping failed, then the transient fallback stopped with a time step too small), and the ring bench at tt converged only through the transient fallback, which the tool notes warn can leave latches unsettled. The ring bench at ss_cold converged with KLU and a 1 Tohm shunt. The failure followed the code and the solver, not a block: at ss_cold only code 0 failed in the pin bench (codes 7, 56 and 63 converged by gmin stepping), and each block alone, and every whole circuit with one block group left out, converged at code 0. No node lacks a DC path (every node of every cell and of the extracted line was checked for a source or drain connection), and with the input low every node is driven, so the circuit has one operating point. ngspice reported the singular matrix at nodes inside the device models (the noise node of a fine-line nmos, the source and gate nodes of the driver's devices) or at a disabled cell's inner node, and which of KLU, the default solver, with or without the 1 Tohm shunt, failed changed from case to case: in 48 operating points (pin bench at codes 0 and 56 and the ring bench, four corners, four solver settings, runs outside the repository) each setting failed or needed the transient fallback somewhere. We take it that Newton's iteration from all nodes at 0 V through some sixty inverting stages of high gain, in models without voltage limiting, steps into regions where a model gives no usable derivative. The cure is a start, not a new solver: the pin, idle and ring benches set each block's output to its logic level for a low input (``.nodeset``), which holds at t = 0, and the solver then finds the same operating point from there. With KLU and the shunt kept, all twelve whole-circuit cases of that matrix converged by gmin or source stepping, and the pin bench at ss_cold gave its rows again (rise minus fall 15.8 ps, no missed edge, schematic of the other blocks with the fine line extracted, ``signoff sim``).
 
 Last fine step short
-  With the fine bench loading the line's output as the top level does (level shifter, 8 fF feedback wire, the select's ring gate), the last step was still 0.11 to 0.12 LSB short at every corner (fine line extracted, no mismatch), against 0.18 to 0.20 with the shifter alone. An inner stage node carries 16.5 fF of drawn wire and coupling and the gates of the next stage's fast and slow cells; the output node carries 8.5 fF of drawn wire and no such gates. Stage 7 is always fast, so the last step is stage 6's, and we take it that stage 7's delay follows the slope stage 6 hands it more strongly on a light load (not simulated separately). A disabled fast and slow cell on the line's output, in the top level, give that node the gate load of a stage node: the last step is then 0.04 (tt) and 0.06 LSB (ss_cold) short, and the fine step rises from 6.61 to 6.70 ps at tt and from 11.09 to 11.19 ps at ss_cold (fine bench, runs outside the repository).
-
-Clock tree crash on the ring divider
-  With ring_half defined at half_reg/Q_N, where the first divider flop drives the second flop's clock and its own D, the ORFS clock tree step ended in a segmentation fault right after it skipped ring_clk (one sink). Defining ring_half at divided_reg's clock pin crashed it too. ring_quarter at divided_reg/Q built normally. The SDC now creates ring_half only when ``::clock_tree_built`` is set, and the flow's post-tree hook sets it, reads the SDC again and runs the timing repair. Before the tree only divided_reg's own toggle path is untimed.
-
-Clock groups read twice
-  On the second reading of the SDC after the tree, the first, unnamed clock group (without ring_half) stayed beside the new one, and in that session ring_en into divided_reg's reset was timed as a recovery path from ref_clk to ring_half. The repair inserted 4 buffers and upsized 12 cells on ring_en and still reported -0.9 ns. The same design loaded afresh showed no such path. The group is now named ``ring_crossing``, so the second reading replaces it, and the repair sees no crossing.
-
-Detailed routing time
-  At a core use of 45 % and a placement density of 0.65 the detailed router started with 914 violations, mostly Metal2 spacing and shorts at pin access, and needed 231 s on two cores, although global routing used 12 % of the resources. At 35 % and 0.5 it started with 858 and took 142 s, and at 30 % and 0.4 it took 123 s. The flow uses 35 % and 0.5 (runs of the flow differing only in these settings, tracks and layer adjustment as in the kit's notes).
+  With the fine bench loading the line's output as the top level does (level shifter, 8 fF feedback wire, the select's ring gate), the last step was still 0.11 to 0.12 LSB short at every corner (fine line extracted, no mismatch), against 0.18 to 0.20 with the shifter alone. An inner stage node carries 16.5 fF of drawn wire and coupling and the gates of the next stage's fast and slow cells, while the output node carries 8.5 fF of drawn wire and no such gates. Stage 7 is always fast, so the last step is stage 6's, and we take it that stage 7's delay follows the slope stage 6 hands it more strongly on a light load (not simulated separately).
+  A disabled fast and slow cell on the line's output, in the top level, brought the last step to 0.04 (tt) and 0.06 LSB (ss_cold) short, but the whole ``signoff run`` then put the idle error at ss_hot at 0.498 LSB, against 0.347 before: the first falling edge after an idle high came out 4.6 to 5.6 ps late instead of 2.5 to 3.4. The disabled cells' common output is driven only through their keepers, so it settles to a rail during an idle and stays between the rails at 200 MHz, and the line's output sees a different charge on the first edge. Plain MOS capacitors of the same gate area (pmos 7.6/0.15 um and nmos 5.7/0.15 um, source and drain on their rails) keep the gate load without a node of their own: the last step is 0.03 (tt) and 0.05 LSB (ss_cold) short, the fine step is 6.71 and 11.21 ps, and the idle error at ss_hot is 0.343 LSB (fine and idle benches through ``signoff sim``, fine line extracted, runs outside the repository).
