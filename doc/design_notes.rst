@@ -72,3 +72,27 @@ Operating point of the resized line
 Last fine step short
   With the fine bench loading the line's output as the top level does (level shifter, 8 fF feedback wire, the select's ring gate), the last step was still 0.11 to 0.12 LSB short at every corner (fine line extracted, no mismatch), against 0.18 to 0.20 with the shifter alone. An inner stage node carries 16.5 fF of drawn wire and coupling and the gates of the next stage's fast and slow cells, while the output node carries 8.5 fF of drawn wire and no such gates. Stage 7 is always fast, so the last step is stage 6's, and we take it that stage 7's delay follows the slope stage 6 hands it more strongly on a light load (not simulated separately).
   A disabled fast and slow cell on the line's output, in the top level, brought the last step to 0.04 (tt) and 0.06 LSB (ss_cold) short, but the whole ``signoff run`` then put the idle error at ss_hot at 0.498 LSB, against 0.347 before: the first falling edge after an idle high came out 4.6 to 5.6 ps late instead of 2.5 to 3.4. The disabled cells' common output is driven only through their keepers, so it settles to a rail during an idle and stays between the rails at 200 MHz, and the line's output sees a different charge on the first edge. Plain MOS capacitors of the same gate area (pmos 7.6/0.15 um and nmos 5.7/0.15 um, source and drain on their rails) keep the gate load without a node of their own: the last step is 0.03 (tt) and 0.05 LSB (ss_cold) short, the fine step is 6.71 and 11.21 ps, and the idle error at ss_hot is 0.343 LSB (fine and idle benches through ``signoff sim``, fine line extracted, runs outside the repository).
+
+Clock tree crash on the ring divider
+  With ring_half defined at half_reg/Q_N, where the first divider flop drives the second flop's clock and its own D, the ORFS clock tree step ended in a segmentation fault right after it skipped ring_clk (one sink). Defining ring_half at divided_reg's clock pin crashed it too. ring_quarter at divided_reg/Q built normally. The SDC now creates ring_half only when ``::clock_tree_built`` is set, and the flow's post-tree hook sets it, reads the SDC again and runs the timing repair. Before the tree only divided_reg's own toggle path is untimed.
+
+Clock groups read twice
+  On the second reading of the SDC after the tree, the first, unnamed clock group (without ring_half) stayed beside the new one, and in that session ring_en into divided_reg's reset was timed as a recovery path from ref_clk to ring_half. The repair inserted 4 buffers and upsized 12 cells on ring_en and still reported -0.9 ns. The same design loaded afresh showed no such path. The group is now named ``ring_crossing``, so the second reading replaces it, and the repair sees no crossing.
+
+Detailed routing time
+  At a core use of 45 % and a placement density of 0.65 the detailed router started with 914 violations, mostly Metal2 spacing and shorts at pin access, and needed 231 s on two cores, although global routing used 12 % of the resources. At 35 % and 0.5 it started with 858 and took 142 s, and at 30 % and 0.4 it took 123 s. The flow uses 35 % and 0.5 (runs of the flow differing only in these settings, tracks and layer adjustment as in the kit's notes).
+
+Reset moved pins too early
+  A reset in the stop or restore state let the normal exit restore the code or raise pin_en 7 to 27 ns after the reset, before the sequence saw the synchronised reset two cycles later. The code, pin_en and park_b now freeze from the moment the asynchronous reset arrives until the sequence reacts (logic bench, reset in every state).
+
+State unknown after reset at gate level
+  The state register had no reset. The RTL reset test passed only because an unknown state falls into the case default, while on the Yosys netlist every output stayed unknown after reset. A pending reset now drives the state to the abort state whatever its value, and park_b rises from the hold bit there (reset test on the RTL and on the netlist).
+
+Icarus and the kit's flops
+  Icarus drives the delayed signals of ``$setuphold`` but not of ``$recrem``, so the kit flop's delayed reset floats in simulation. The logic bench writes a copy of the cell models into its run folder without specify blocks, with each delayed signal tied to its pin.
+
+Reset at time 0 in the testbench
+  A reset set by a declaration's initialiser gives no falling edge at time 0, so asynchronous clears never fire. The reset test drives rst_n from X to 0 at 1 ps.
+
+Window length and the step's resolution
+  Each count is known to one divided cycle, and the report unit adds up to 1/32 ps, so the step (P7 - P0)/14 from a window of 2^13 ref_clk cycles can be off by up to 1.4 % at ss_hot and about 1.3 % at ss_cold, about three times the design review's estimate for DR7. The logic bench's four corner-like cases gave -0.83 % to +0.63 %. The period row (counter_report) is not at risk, with a resolution of about 0.015 %. A window of 2^14 cycles would about halve the step's error; the window stays at 2^13 as planned.
