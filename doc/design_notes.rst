@@ -95,4 +95,4 @@ Reset at time 0 in the testbench
   A reset set by a declaration's initialiser gives no falling edge at time 0, so asynchronous clears never fire. The reset test drives rst_n from X to 0 at 1 ps.
 
 Window length and the step's resolution
-  Each count is known to one divided cycle, and the report unit adds up to 1/32 ps, so the step (P7 - P0)/14 from a window of 2^13 ref_clk cycles can be off by up to 1.4 % at ss_hot and about 1.3 % at ss_cold, about three times the design review's estimate for DR7. The logic bench's four corner-like cases gave -0.83 % to +0.63 %. The period row (counter_report) is not at risk, with a resolution of about 0.015 %. A window of 2^14 cycles would about halve the step's error; the window stays at 2^13 as planned.
+  Each count is known to one divided cycle, and the report unit adds up to 1/32 ps, so the step (P7 - P0)/14 from a window of 2^13 ref_clk cycles can be off by up to 1.4 % at ss_hot and about 1.3 % at ss_cold, about three times the design review's estimate for DR7. The logic bench's four corner-like cases gave -0.83 % to +0.63 %. The period row (counter_report) is not at risk, with a resolution of about 0.015 %. A window of 2^14 cycles would about halve the step's error at twice the test time, and the product keeps 2^13.
