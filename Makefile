@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff layout layout-png sweep sim idle-long blocks crossings crossing-runs lock clean
+.PHONY: all check setup test signoff layout layout-png sweep model sim idle-long blocks crossings crossing-runs lock clean
 
 all: check
 
@@ -37,9 +37,14 @@ layout-png: build/layout/anchron_fine.gds
 	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=doc/anchron_fine_layout.png
 
 # the whole circuit at one corner, delay against code
-sweep:
+sweep: layout
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
 	@cat build/signoff/anchron.sim.sweep/spec/sweep/$(CORNER)/sweep.csv
+
+# the model's block runs and fit at one corner, and the model over the 64 codes
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@cat build/signoff/anchron.sim.model/spec/model/$(CORNER)/anchron_params.txt
 
 # one bench at one corner while designing: make sim BENCH=pin CORNER=ss_hot
 sim:

@@ -5,19 +5,24 @@ second rising and falling edges are measured, because the first ones still
 carry the operating point's charge on the disabled cells' inner nodes. The
 codes are split over a few ngspice processes of one thread each, all on the
 corner's header and netlist, and the delays land in sweep.csv in the run
-folder.
+folder. ANCHRON_PROCESSES caps the ngspice processes at once.
+
+Beside the codes, the model's block runs and fit are made at the same
+corner, and the model is held against every code and edge.
 """
 
 import os
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from anchron import figures as fig
+from anchron import model
 from anchron.waves import MeasureError
 
 CODES = range(64)
-PROCESSES = 4
+# ngspice processes at once: one for the model's block runs, the rest for the codes
+PROCESSES = 5
 
 DECK = """Anchron sweep, codes {first} to {last}
 .include {header}
@@ -30,7 +35,7 @@ DECK = """Anchron sweep, codes {first} to {last}
 
 Vdd vdd 0 {{vdd}}
 Vddio vddio 0 {{vddio}}
-Vsource source 0 pulse(0 {{vdd}} 100p 50p 50p {high}n {period}n)
+Vsource source 0 pulse(0 {{vdd}} {start}n 50p 50p {high}n {period}n)
 Rsource source in 50
 
 Vc0 c0 0 {{vdd*(code-2*floor(code/2))}}
@@ -85,47 +90,58 @@ def main():
     except KeyError as missing:
         print(f"anchron.sweep: {missing} is not set", file=sys.stderr)
         return 2
+    processes = max(int(os.environ.get("ANCHRON_PROCESSES", PROCESSES)) - 1, 1)
     top = Path("cells/anchron.spice").resolve()
 
     # the pad must reach 90 % of vddio in each half period, so the period is
     # set from the slow corners' latency
-    high, period = 3.5, 7.2
-    stop = 2 * period
-    runs = []
-    for part in chunks(CODES, PROCESSES):
-        deck = folder / f"sweep_{part[0]:02d}.sp"
-        deck.write_text(DECK.format(
+    decks = []
+    for part in chunks(CODES, processes):
+        decks.append((f"sweep_{part[0]:02d}", DECK.format(
             first=part[0], last=part[-1], header=header, netlist=netlist,
             top=top, codes=" ".join(str(code) for code in part),
-            high=high, period=period, stop=stop))
-        log = open(folder / f"sweep_{part[0]:02d}.log", "w")
-        runs.append((deck, log, subprocess.Popen(
-            ["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-            stderr=subprocess.STDOUT)))
+            start=model.PIN_START_NS, high=model.PIN_HIGH_NS,
+            period=model.PIN_PERIOD_NS, stop=2 * model.PIN_PERIOD_NS)))
 
-    failed = False
-    text = ""
-    for deck, log, process in runs:
-        failed |= process.wait() != 0
-        log.close()
-        text += (folder / f"{deck.stem}.log").read_text(errors="replace")
-    if failed:
-        print("anchron.sweep: an ngspice run failed", file=sys.stderr)
-        return 1
+    # the model's block runs take one more process beside the codes
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(model.fit_corner, folder, header, netlist)
+        try:
+            model.run_decks(folder, decks, processes)
+        except MeasureError as error:
+            print(f"anchron.sweep: {error}", file=sys.stderr)
+            return 1
+        try:
+            params, report = fitting.result()
+        except MeasureError as error:
+            print(f"anchron.sweep: model fit: {error}", file=sys.stderr)
+            return 1
 
+    text = "".join((folder / f"{name}.log").read_text(errors="replace") for name, _ in decks)
     try:
-        delays = fig.code_delays(fig.read_figures(text), CODES)
+        figures = fig.read_figures(text)
+        delays = fig.code_delays(figures, CODES)
         smallest = fig.smallest_step(delays)
+        transistors = model.edge_delays(figures, CODES)
+        model.write_parameters(folder / "anchron_params.txt", params)
+        modelled = model.run_model(folder, folder / "anchron_params.txt")
+        error, worst_code, worst_edge, lsb = model.model_error(modelled, transistors)
     except MeasureError as error:
         print(f"anchron.sweep: {error}", file=sys.stderr)
         return 1
     with open(folder / "sweep.csv", "w") as table:
-        table.write("code,delay_ps\n")
+        table.write("code,delay_ps,rise_ps,fall_ps,model_rise_ps,model_fall_ps\n")
         for code in CODES:
-            table.write(f"{code},{delays[code]:.3f}\n")
+            table.write(f"{code},{delays[code]:.3f},{transistors[(code, 'rise')]:.3f},"
+                        f"{transistors[(code, 'fall')]:.3f},{modelled[(code, 'rise')]:.3f},"
+                        f"{modelled[(code, 'fall')]:.3f}\n")
     print(f"min_step_ps = {smallest:.6g}")
-    print(f"lsb_ps = {(delays[63] - delays[0]) / 63:.6g}")
+    print(f"lsb_ps = {lsb:.6g}")
     print(f"latency_ps = {delays[0]:.6g}")
+    print(f"model_error_lsb = {error:.6g}")
+    print(f"model_error_ps = {error * lsb:.6g}")
+    print(f"model_error_code = {worst_code}")
+    print(f"model_fit_residual_ps = {report['fit_residual_ps']:.6g}")
     return 0
 
 

@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (the ring at ff_cold from the clean-clone `.ci/run`; cells left blank had not finished when this page was written). In that run the pin and idle benches found no operating point at ss_cold, so their rows have no value there and stand in `signoff/pending`, with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The model is not built. Margins are the distance to the limit at the worst corner.
+The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (the ring at ff_cold from the clean-clone `.ci/run`; cells left blank had not finished when this page was written). In that run the pin and idle benches found no operating point at ss_cold, so their rows have no value there and stand in `signoff/pending`, with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The two model rows are newer: the model error comes from `signoff sim signoff/anchron.toml sweep --corner tt` and the model's INL from `signoff sim signoff/anchron.toml model` at the four corners, on the same design with the fine line extracted. Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,10 @@ The figures below come from one `signoff run signoff/anchron.toml` over the four
 | first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.064 | 0.347 | no value | | 0.15 LSB (ss_hot); open at ss_cold |
 | spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | | | met |
 | smallest step of the 64-code sweep (ps) | at least 0 | 6.28 | | | | 6.28 ps |
+| model against the transistors, worst code and edge (LSB) | 0.5 at tt | 0.175 | | | | 0.33 LSB (tt) |
+| model's INL over 64 codes (LSB, stretch) | 1 | 0.17 | 0.41 | 0.58 | 0.64 | 0.36 LSB (ff_cold) |
 
-The fine step's mismatch sigma is 0.45 ps at tt, 0.86 ps at ss_hot, 0.96 ps at ss_cold and 0.25 ps at ff_cold (stretch limit 0.5 ps). The idle figures come from `signoff sim signoff/anchron.toml idle --corner tt,ss_hot` on the same design. The sweep puts the path from pin to pad at 2.51 ns for code 0 at tt, with a mean step of 6.88 ps over the 63 steps. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The fine DNL misses its limit in one run of 80, and stands in `signoff/pending` with its attempts and cause, which CI prints with the rest of the open rows and the parts not yet built.
+The fine step's mismatch sigma is 0.45 ps at tt, 0.86 ps at ss_hot, 0.96 ps at ss_cold and 0.25 ps at ff_cold (stretch limit 0.5 ps). The idle figures come from `signoff sim signoff/anchron.toml idle --corner tt,ss_hot` on the same design. The sweep puts the path from pin to pad at 2.51 ns for code 0 at tt, with a mean step of 6.88 ps over the 63 steps. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The real-number model and its fit are described in `doc/model.rst`. Its worst error against the 64-code sweep at tt is 1.2 ps on the falling edge of code 17 (0.175 of the sweep's 6.89 ps mean step), and 0.10 LSB for the mean of both edges. The sweep in that run put the smallest step at 6.18 ps. The fine DNL misses its limit in one run of 80, and stands in `signoff/pending` with its attempts and cause, which CI prints with the rest of the open rows and the parts not yet built.
 
 The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction and the planted layout fault. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies, and the locked row is judged in `signoff/anchron.toml` on the same extracted line. Its fine-step row stays open there, because the bench wraps the line in blocks that are not drawn.
 
@@ -51,12 +53,13 @@ The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at
 
 ## Running it
 
-The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement scripts.
+The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement scripts, and Icarus Verilog (`iverilog -g2012`) the real-number model, which `.ci/run` installs from the Debian packages where it is missing.
 
 | command | what it does |
 |---|---|
 | `make setup sweep` | installs the Python packages, then runs the whole circuit at tt over the 64 codes and prints delay against code |
 | `make setup check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make model CORNER=ss_hot` | the model's block runs and fit at one corner, the model over the 64 codes, and the fitted parameters |
 | `make sim BENCH=pin CORNER=ss_hot` | one bench at one corner while designing |
 | `make blocks CORNER=tt` | the block benches of each group |
 | `make crossings` | the front-end, fine-line, boundary and idle benches at the five crossing corners, outside CI, into `doc/crossings.rst` |
@@ -69,11 +72,12 @@ The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
 | `benches/` | the sign-off decks (fine, boundary, pin, ring, idle) and the block decks in `benches/blocks/` |
-| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command and the crossing table |
+| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the model's block runs and fit, and the crossing table |
+| `model/` | the real-number SystemVerilog model and its 64-code testbench |
 | `layout/` | the Magic script that draws the fine line and decoder |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes, the crossing table and the layout picture with its script |
+| `doc/` | the design review table, the design notes, the model's description, the crossing table and the layout picture with its script |
 
 ## CI time
 
@@ -83,10 +87,11 @@ Measured with `signoff sim` on this machine, one ngspice thread a run, with the 
 |---|---|---|
 | fine | 80 (20 mismatch samples at four corners) and 4 nominal | about 100 s, fine line extracted |
 | anchron_fine configuration | DRC, LVS, extraction, 4 corners of the fine bench, one fault | 2.9 min wall on three cores |
-| boundary | 4 | about 8 min (ss_cold), fine line extracted |
+| boundary | 4, and 4 more under the planted tap fault | about 8 min (ss_cold), fine line extracted |
 | pin | 4 | about 2 min |
 | ring | 4 | about 5 min (ss_cold) |
 | idle | 4, and 4 more under the planted keeper fault | about 7 min |
-| sweep | 1 (tt) | 4 processes, about 10 min wall |
+| sweep | 1 (tt) | 64 codes in 4 processes beside the model's two block runs, 30 min of CPU (measured in 2 processes, 27 min wall) |
+| model | 4 | 134 s (tt), 149 s (ss_hot), 146 s (ss_cold), 113 s (ff_cold), two ngspice runs one after the other |
 
 The last whole `.ci/run` on a clean clone before these changes took 13.1 minutes on 8 cores. The extracted line, the idle bench and its fault raise that to an estimated 45 to 50 minutes, over the 30 minutes the project aims at. The `minutes` of the sweep is set to 30.
