@@ -96,3 +96,12 @@ Reset at time 0 in the testbench
 
 Window length and the step's resolution
   Each count is known to one divided cycle, and the report unit adds up to 1/32 ps, so the step (P7 - P0)/14 from a window of 2^13 ref_clk cycles can be off by up to 1.4 % at ss_hot and about 1.3 % at ss_cold, about three times the design review's estimate for DR7. The logic bench's four corner-like cases gave -0.83 % to +0.63 %. The period row (counter_report) is not at risk, with a resolution of about 0.015 %. A window of 2^14 cycles would about halve the step's error at twice the test time, and the product keeps 2^13.
+
+Fine code change settles slowly
+  The fine decoder drives the enables of the ten- and nine-finger cells from near-minimum gates, so the enables take a few ns to settle. In the model's block run, the first edge 1.7 ns after a fine code change came out 5 to 8 ps early at tt, while the next edge was settled. The pin-mode block run now uses the period after a fine code change for the taps only, and the ring run leaves out the period after the fine switch. Codes are static in normal mode, so this costs nothing in use.
+
+Stage delays of the fine line are not independent
+  A slow stage's slower output edge costs the following fast stage about 4 ps at tt (4.1 ps rising, 3.6 ps falling at stage 7), and on the falling edge another 0.6 to 0.7 ps in the next two stages, which we take to be coupling between neighbouring extracted nodes. Summing node-to-node fast and slow delays left the model 3 to 5 ps short at every fine code but 0 (up to 0.76 LSB at tt). Each slow delay in the model is now an effective value: the stage's own slow delay, less what its slow input cost it, plus what it costs the rest of the line, measured at fine codes 4 and 7. The model error in the sweep then fell to 0.175 LSB at tt (sweep bench, fine line extracted, before the line output's MOS capacitors).
+
+Fine code 1 left at about 1 ps
+  The falling edge at fine code 1 stays 0.8 to 1.2 ps long against the model at every tap. We take it that slow stage 0, which follows the tap mux's buffer, costs stage 1 less than an inner stage does; this was not simulated separately.

@@ -107,3 +107,18 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - medium
      - Not fixed yet. Stronger keepers shorten the recovery but raise the coarse-to-fine ratio, which the boundary rows have no room for at ff_cold. The idle bench measures 200 ns idles only.
      - idle bench (200 ns); the pattern row of the pending list
+   * - 20
+     - A co-simulation of the self-test controller around the transistor circuit at the product's window would take hours. Two counts of 2^13 cycles of a 50 MHz ref_clk are about 330 us of ring, and the ring bench simulates 250 ns of the whole circuit in about 11 min of CPU at ss_cold, so one corner would need about 240 hours.
+     - medium
+     - The discard count and the window length are parameters of the logic (64 and 2^13 in the product). The co-simulation runs a few discards and a 16-cycle window on a fast bench ref_clk and checks each count against window/(4P) within one count, and the step's accuracy stays with the counter_report and ring_step rows.
+     - the cosim bench (not built yet, listed as pending); logic bench at the product's window
+   * - 21
+     - The planted fault that must move a model figure cannot go into the fine line. Every bench simulates the extracted line, so a patch to its schematic moves nothing.
+     - medium
+     - The fault goes into a schematic block: tap 4's input pair in the tap mux at one finger. On a patched copy at tt the boundary bench gave boundary steps of -16.6 and 18.8 LSB, and the model bench's fit moved tap 4's boundary offset from -0.24 to 119.6 ps (every other parameter by at most 1.1 ps).
+     - fault tap_half_width, aimed at boundary_step_max
+   * - 22
+     - A reset during self-test that restores the code and pins at once can cut an edge in flight in the coarse line, which leaves three edges in the loop or a runt at the pad.
+     - medium
+     - On reset ring_en falls at once, the code and pin_en follow two ref_clk cycles later, and park_b two cycles after that. The code, pin_en and park_b freeze from the moment the asynchronous reset arrives until the sequence reacts.
+     - logic bench, a reset in every state of the sequence with the order of ring_en, code, pin_en and park_b checked; the planted fault logic_park_before_pin
