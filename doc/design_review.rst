@@ -118,7 +118,7 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - The fault goes into a schematic block: tap 4's input pair in the tap mux at one finger. On a patched copy at tt the boundary bench gave boundary steps of -16.6 and 18.8 LSB, and the model bench's fit moved tap 4's boundary offset from -0.24 to 119.6 ps (every other parameter by at most 1.1 ps).
      - fault tap_half_width, aimed at boundary_step_max
    * - 22
-     - A reset during self-test that restores the code and pins at once can cut an edge in flight in the coarse line, which leaves three edges in the loop or a runt at the pad.
+     - A reset during self-test that restores the code and pins at once can cut an edge in flight in the coarse line, which can leave three edges in the loop.
      - medium
      - On reset ring_en falls at once, the code and pin_en follow two ref_clk cycles later, and park_b two cycles after that. The code, pin_en and park_b freeze from the moment the asynchronous reset arrives until the sequence reacts.
      - logic bench, a reset in every state of the sequence with the order of ring_en, code, pin_en and park_b checked; the planted fault logic_park_before_pin
