@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff layout layout-png sweep model sim idle-long logic flow blocks crossings crossing-runs lock clean
+.PHONY: all check setup test signoff layout layout-png sweep model sim idle-long logic flow blocks crossings crossing-runs datasheet-plots lock clean
 
 all: check
 
@@ -12,7 +12,7 @@ all: check
 check: test signoff
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
 test:
 	$(PYTHON) -m pytest -q
@@ -96,6 +96,12 @@ build/crossings/%.status:
 	/usr/bin/time -f '%U %S %e' -o build/crossings/$*.time \
 	  signoff sim $(CROSSINGS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 2 \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
+
+# the datasheet's plots in doc/ from a run folder of $(CONFIG), with every bench:
+# make datasheet-plots RUN=build/signoff/anchron [LABEL="..."]
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "datasheet-plots: give RUN, a run folder of $(CONFIG)"; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py $(RUN) doc $(if $(LABEL),--label "$(LABEL)")
 
 lock:
 	signoff lock

@@ -1,0 +1,568 @@
+Anchron datasheet
+=================
+
+Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins of a microcontroller on IHP SG13G2. It delays every edge of one core signal by a static code and drives it onto a pad with 5 pF of load. The upper three code bits (c5 to c3) pick one of eight taps of a coarse line. The lower three (c2 to c0) set how many stages of an eight-stage Vernier fine line use their slow cell, so each fine code adds the difference between a slow and a fast cell. Both lines are built from the same tristate-inverter stage, which keeps one coarse step close to eight fine steps over the corners. The fine step is untrimmed. For self-test a NAND closes both lines into a ring, and the self-test logic derives the fine step from the ring's period at fine codes 0 and 7.
+
+As an example, the 64-code sweep at tt (run A, see Results) puts the delay from in to pad at 2.538 ns for code 0 and 2.972 ns for code 63, a mean step of 6.89 ps.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - port
+     - direction
+     - domain
+     - function
+   * - in
+     - input
+     - core
+     - the core signal to be delayed
+   * - c5, c4, c3
+     - input
+     - core
+     - coarse tap, c5 the most significant bit
+   * - c2, c1, c0
+     - input
+     - core
+     - fine code, thermometer-decoded in the cell
+   * - pin_en
+     - input
+     - core
+     - high passes in to the lines, low blocks it
+   * - ring_en
+     - input
+     - core
+     - high closes the coarse and fine lines into a ring
+   * - park_b
+     - input
+     - core
+     - low parks the pad high
+   * - ring_clk
+     - output
+     - core
+     - the ring's clock for the self-test logic's divide-by-four, which rests high while ring_en is low
+   * - pad
+     - output
+     - I/O
+     - follows in, not inverted, delayed by the code
+   * - vdd, vss
+     - supply
+     - core
+     - core supply, sg13_lv devices
+   * - vddio, vssio
+     - supply
+     - I/O
+     - I/O supply, sg13_hv devices of the level shifter and driver
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - mode
+     - pin_en
+     - ring_en
+     - park_b
+     - pad
+   * - normal
+     - high
+     - low
+     - high
+     - follows in
+   * - self-test ring
+     - low
+     - high
+     - low
+     - held high
+
+The self-test logic owns these mode pins and the code, and it moves them in the order given under Self-test. No power-up state is given. Before vdd is up the level shifter's state and the pad are undefined.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - core supply, vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - I/O supply, vddio
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - temperature
+     - -40
+     - 25
+     - 125
+     - C
+   * - load on pad
+     -
+     - 5
+     -
+     - pF
+   * - source impedance driving in
+     -
+     - 50
+     -
+     - ohm
+   * - rate of in, square wave, as verified
+     -
+     -
+     - 200
+     - MHz
+
+The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reaches 4.76 ns at code 63 and ss_hot (model, run B). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
+
+The sign-off corners combine these ranges as below. The crossings of process and temperature (sf, fs and ff at the ends of the range) were run outside CI and are listed under Open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - process
+     - vdd (V)
+     - vddio (V)
+     - temperature (C)
+   * - tt
+     - tt
+     - 1.2
+     - 3.3
+     - 25
+   * - ss_hot
+     - ss
+     - 1.08
+     - 3.0
+     - 125
+   * - ss_cold
+     - ss
+     - 1.08
+     - 3.6
+     - -40
+   * - ff_cold
+     - ff
+     - 1.32
+     - 3.6
+     - -40
+
+Delay and linearity
+-------------------
+
+In normal mode every edge of in reaches the pad after the latency of code 0 plus the coarse steps up to the selected tap plus one fine step for each slow stage. Steps and DNL use the mean of the rising and falling delays of a code. The LSB of a corner is its mean fine step, (D(7) - D(0)) / 7. The INL is taken against the straight line through codes 0 and 63, and the DNL of a code is its step less the mean step of that line, in the same LSB, so the INL is the running sum of the DNL.
+
+.. figure:: datasheet_delay.png
+
+   Delay from in to pad against code. The lines are the real-number model fitted at each corner (run B). The circles are the 64-code sweep of the transistors at tt (run A), with the fine line and decoder extracted and every other block from its schematic.
+
+.. figure:: datasheet_linearity.png
+
+   DNL and INL over the 64 codes. The model is shown at each corner (run B) and the transistors at tt (sweep of run A, fine line and decoder extracted, other blocks schematic). The largest steps sit at the coarse boundaries, whose limits are in the boundary rows of the results.
+
+The fine step stays between 4.3 and 11.2 ps over the corners (run A), and the model follows it within 0.4 ps. The slow corners give the largest step, and ff_cold the smallest.
+
+.. figure:: datasheet_fine_step.png
+
+   Fine step against temperature, at each corner's own supplies. Filled circles are the fine testbench (run A), in which the extracted fine line and decoder are driven through schematic stages and loaded as at the top level. Open squares are the model's fitted stage delays (run B). The dashed lines are the specification's limits.
+
+The delay must not depend on how long in has been still. The idle testbench settles the cell at 200 MHz, holds in low for 200 ns and high for 200 ns, and compares the first pad edge after each idle with a settled edge of the same sense, at codes 0 and 56.
+
+.. figure:: datasheet_idle.png
+
+   Error of the first edge after 200 ns of idle against a settled edge, worst of codes 0 and 56 and both edges, in each corner's LSB. Transistors (idle testbench of run A), fine line and decoder extracted, other blocks schematic.
+
+Self-test
+---------
+
+The self-test logic sits beside the cell on sg13g2_stdcell and drives its code and mode pins. In normal mode it passes its code register through, holds pin_en and park_b high and ring_en low. A start request runs the sequence below on ref_clk edges. We never move a coarse code while an edge can be in the coarse line, because a tap moved across a travelling edge leaves three edges in the ring and triples the count. The pin should be held high during self-test, because the pad is parked high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - state
+     - action
+     - pins on entry
+   * - S_PARK
+     - blocks the pin and parks the pad, then waits two cycles
+     - pin_en and park_b low
+   * - S_CODE
+     - sets coarse 7 and fine 0, then waits two cycles
+     - code 56
+   * - S_DISCARD_P0
+     - starts the ring and drops DISCARD divided cycles
+     - ring_en high
+   * - S_COUNT_P0, S_CHECK_P0
+     - counts divided cycles over WINDOW ref_clk cycles and checks the count
+     -
+   * - S_DISCARD_P7
+     - sets fine 7 with the ring running and drops DISCARD divided cycles
+     - code 63
+   * - S_COUNT_P7, S_CHECK_P7
+     - the second count, checked the same way
+     -
+   * - S_STOP
+     - stops the ring, then waits two cycles
+     - ring_en low
+   * - S_RESTORE
+     - restores the code register, including any write made during the test
+     - code
+   * - S_UNPARK
+     - enables the pin, then waits two cycles before releasing the pad
+     - pin_en high
+   * - S_DIVIDE_P0 to S_DIVIDE_STEP
+     - computes P0, P7 and the step in normal mode
+     - park_b high
+
+A count that is zero, overflows or lies outside the plausible period range (2.2 to 6.3 ns) stops the ring for two cycles and starts again from S_CODE. A second bad count sets ``error`` and leaves through S_STOP without a division. In the product WINDOW is 8192 cycles of a 50 MHz ref_clk and DISCARD is 64. A reset during the test drops ring_en at once. The code (to 0) and pin_en follow two to three ref_clk cycles later, and park_b rises two cycles after them, so no edge in flight is cut. rst_n must be held low for at least five ref_clk cycles from power-up. The page Self-test logic gives the counting, the divider and the timing exceptions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - logic port
+     - direction
+     - function
+   * - ref_clk
+     - input
+     - reference clock, 50 MHz
+   * - rst_n
+     - input
+     - reset, active low, asserted asynchronously and released on ref_clk
+   * - start
+     - input
+     - starts a self-test when high at a ref_clk edge in normal mode
+   * - code_write, code_request
+     - input
+     - loads the 6-bit code register, which reaches the code pins one cycle later
+   * - ring_clk
+     - input
+     - the cell's ring clock
+   * - code
+     - output
+     - c5 to c0 of the cell
+   * - pin_en, ring_en, park_b
+     - output
+     - the cell's mode pins
+
+start, code_write and code_request must be synchronous to ref_clk. A start request clears every result register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - result register
+     - bits
+     - content
+   * - busy
+     - 1
+     - a self-test or its division is running
+   * - valid
+     - 1
+     - P0, P7 and the step hold the last result
+   * - error
+     - 1
+     - the count was bad again after the restart, and nothing is reported
+   * - restarted
+     - 1
+     - the ring was restarted once
+   * - flag_zero, flag_overflow, flag_implausible
+     - 1 each
+     - cause of the first bad count (zero, over 65535, outside the plausible range)
+   * - count_p0, count_p7
+     - 16
+     - the last counts, 65535 for an overflow
+   * - period_p0, period_p7
+     - 20
+     - ring periods in units of 1/16 ps (57,440 is 3.59 ns)
+   * - step
+     - 20, signed
+     - (P7 - P0)/14 in units of 1/16 ps (103 is 6.44 ps)
+
+A count is known to one divided cycle. At ss_hot that leaves the reported step within about 0.15 ps (1.4 %), while the periods are known to about 0.015 %.
+
+Results
+-------
+
+The figures below come from the runs in the first table. Runs A to C were made on the circuit of commit e03d3b2, which has the same cells as 7af2234. The present circuit differs from it in one point: the fine line's output is loaded by MOS capacitors in place of disabled load cells, of the same gate area. In every run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. Run A predates the model, logic and flow benches, so their rows come from runs B to E.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - run
+     - command
+     - made on and from
+   * - A
+     - ``signoff run signoff/anchron.toml``
+     - commit e03d3b2, transistors
+   * - B
+     - ``signoff sim signoff/anchron.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2``
+     - commit 7af2234, the model fitted from block runs of the transistors
+   * - C
+     - ``signoff sim signoff/anchron.toml sweep --corner tt``
+     - the circuit of run B, transistors against the model fitted in the same run
+   * - D
+     - ``signoff sim signoff/anchron.toml logic``
+     - commit not recorded, the RTL and synthesised netlist in Icarus around the model
+   * - E
+     - ``signoff sim signoff/anchron.toml flow``
+     - commit not recorded, the self-test logic routed by the ORFS flow with its extracted parasitics
+
+Margins are the distance to the limit at the worst corner. A blank cell is a corner at which the row does not apply. The last three rows are the project's own rows on the input's history and the parked pad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 7 8 8 8 8 19 5
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - margin
+     - run
+   * - fine step, mean of both edges
+     - 1.5 to 12
+     - ps
+     - 6.70
+     - 10.89
+     - 11.19
+     - 4.32
+     - 0.81 ps (ss_cold)
+     - A
+   * - fine DNL, worst of 20 mismatch samples
+     - 0.6
+     - LSB
+     - 0.49
+     - 0.56
+     - 0.58
+     - 0.39
+     - 0.018 LSB (ss_cold)
+     - A
+   * - boundary step, smallest
+     - at least 0.2
+     - LSB
+     - 0.98
+     - 0.64
+     - 0.35
+     - 1.32
+     - 0.15 LSB (ss_cold)
+     - A
+   * - boundary step, largest
+     - 1.8
+     - LSB
+     - 1.31
+     - 1.01
+     - 0.63
+     - 1.67
+     - 0.13 LSB (ff_cold)
+     - A
+   * - rise minus fall at the pad, worst code
+     - 80
+     - ps
+     - 26.9
+     - 25.9
+     - 14.7
+     - 37.8
+     - 42.2 ps (ff_cold)
+     - A
+   * - ring step against direct step
+     - 5
+     - %
+     - 0.75
+     - 0.58
+     - 0.26
+     - 0.75
+     - 4.25 % (ff_cold)
+     - A
+   * - core power at 200 MHz
+     - 0.6 at tt
+     - mW
+     - 0.563
+     -
+     -
+     -
+     - 0.037 mW
+     - A
+   * - pad edges missed at 200 MHz, codes 0, 7, 56, 63
+     - 0
+     - edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - A
+   * - smallest step of the 64-code sweep
+     - at least 0
+     - ps
+     - 6.18
+     -
+     -
+     -
+     - 6.18 ps
+     - A
+   * - ring start
+     - 10
+     - ns
+     - 5.45
+     - 8.76
+     - 8.79
+     - 3.58
+     - 1.21 ns (ss_cold)
+     - A
+   * - model against transistors, worst code and edge
+     - 0.5 at tt
+     - LSB
+     - 0.175
+     -
+     -
+     -
+     - 0.325 LSB
+     - C
+   * - failed checks of the logic testbench
+     - 0
+     -
+     - 0 of 45 cases
+     -
+     -
+     -
+     - met
+     - D
+   * - logic outputs unknown after reset
+     - 0
+     -
+     - 0
+     -
+     -
+     -
+     - met
+     - D
+   * - reported ring period against the given period
+     - 1
+     - %
+     - 0.0105
+     -
+     -
+     -
+     - 0.99 %
+     - D
+   * - setup slack, slow and fast Liberty corners, 5 % derate
+     - at least 0
+     - ns
+     - 1.643
+     -
+     -
+     -
+     - 1.643 ns
+     - E
+   * - hold slack, same corners
+     - at least 0
+     - ns
+     - 0.115
+     -
+     -
+     -
+     - 0.115 ns
+     - E
+   * - route violations
+     - 0
+     -
+     - 0
+     -
+     -
+     -
+     - met
+     - E
+   * - INL over 64 codes, stretch
+     - 1
+     - LSB
+     - 0.17
+     - 0.41
+     - 0.58
+     - 0.64
+     - 0.36 LSB (ff_cold)
+     - B
+   * - fine step mismatch sigma, stretch
+     - 0.5
+     - ps
+     - 0.47
+     - 0.88
+     - 0.99
+     - 0.26
+     - missed by 0.49 ps (ss_cold)
+     - A
+   * - I/O power at 200 MHz into 5 pF
+     - reported
+     - mW
+     - 15.6
+     -
+     -
+     -
+     -
+     - A
+   * - pad below 90 % through self-test entry and exit
+     - 0
+     - ns
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - A
+   * - first edge after 200 ns idle against a settled edge
+     - 0.5
+     - LSB
+     - 0.11
+     - 0.498
+     - 0.13
+     - 0.019
+     - 0.002 LSB (ss_hot)
+     - A
+   * - spread of the settled edges
+     - 0.1
+     - LSB
+     - 4e-6
+     - 2e-5
+     - 4e-7
+     - 1e-6
+     - met
+     - A
+
+Run A printed the mismatch sigma of the fine step at tt only. Its figures at the other corners are the standard deviation of the same run's 20 samples at each corner. The model's INL (run B) uses the LSB and line defined under Delay and linearity. The model's worst error against the sweep is 1.2 ps on the falling edge of code 17 (run C), and the sweep's own INL is 0.15 LSB.
+
+Open items
+----------
+
+The stretch row for the fine step's mismatch sigma (0.5 ps) is missed at ss_hot (0.88 ps) and ss_cold (0.99 ps). It is met at tt (0.47 ps) and ff_cold (0.26 ps), in run A. Stretch rows gate no release.
+
+The items below are still open, and no release is cut while they are.
+
+- An edge that follows a short pulse comes out early, because the line cells' keepers restore a disabled cell's inner nodes within nanoseconds. After a 1 ns pulse at ss_hot it was 17 to 18 ps early (1.8 LSB) through the front end, coarse and fine lines, on the schematic of the earlier eight- and seven-finger cells. The idle testbench measures 200 ns idles only. Stronger keepers would raise the coarse-to-fine ratio, which has no room left at ff_cold.
+- The A-to-B lag of the coarse line at tap 1 reaches 1.23 LSB at ff_cold and 0.99 LSB at tt (boundary testbench of run A), against the design's aim of 0.2 LSB. The rising and falling lags have opposite signs and cancel in the mean, so the boundary rows hold, with the largest boundary step at 1.67 LSB (ff_cold).
+- The co-simulation of the self-test logic with the transistor circuit in ngspice, at four corners and with a reset during a count, is not built.
+- The front-end, fine-line and boundary runs at the crossing corners are from the circuit before the line output's MOS capacitor load, so their figures may differ by about 1 %. The idle runs at the crossings are on the present circuit.
+
+Layout
+------
+
+The fine line and its decoder are drawn by a Magic script from the PDK's device generators, with the slow and fast cells interleaved and abutted. Every other block is a schematic with estimated wire loads.
+
+.. figure:: anchron_fine_layout.png
+
+   Fine line and decoder, 149.2 by 22.9 um, drawn by ``layout/anchron_fine.tcl`` and pictured from its GDS by ``make layout-png``. This is the layout that every run above extracts.
+
+The four plots above are generated by ``doc/datasheet_plots.py`` (``make datasheet-plots RUN=...``) from the spec folders of runs A and B, taken together as one run folder.
