@@ -120,7 +120,9 @@ class Run:
             raise MeasureError(f"{log}: {error}") from None
         self.last_line = lines[-1] if lines else ""
 
-        kinds = {name.name.split(".")[-2] for name in (base / "netlists").glob("*.*.spice")}
+        # signoff writes NAME.schematic.spice for a schematic and NAME.spice for an extracted layout
+        kinds = {"extracted" if name.name.count(".") == 1 else name.name.split(".")[-2]
+                 for name in (base / "netlists").glob("*.spice")}
         if not kinds and self.status == 0:
             raise MeasureError(f"{base}: no netlists")
         self.netlist = ", ".join(sorted(kinds)) or "unknown"
@@ -228,7 +230,9 @@ def page(runs, config, corners, rows, benches, later):
         "",
         f"Every figure below comes from the configuration ``{config}``, from the bench "
         "named in its first column and the corner of its column. The netlist column says "
-        "whether the blocks were simulated as schematics or as extracted layouts. A "
+        "whether the blocks were simulated as schematics or as extracted layouts (the fine "
+        "line is the only block drawn, so 'extracted, schematic' means the fine line extracted and "
+        "the rest as schematics). A "
         "verdict compares the figure with the specification's limit. The fine DNL here "
         "has no mismatch, while the specification's row holds it under mismatch. "
         "A boundary step of s LSB means that one coarse step is 7 + s fine steps.",

@@ -105,9 +105,9 @@ def test_bench_not_run_yet(tmp_path):
 def test_extracted_netlist_is_named(tmp_path):
     folder = boundary_runs(tmp_path)
     (folder / "boundary.hot" / "netlists" / "anchron_fine.schematic.spice").rename(
-        folder / "boundary.hot" / "netlists" / "anchron_fine.c.spice")
+        folder / "boundary.hot" / "netlists" / "anchron_fine.spice")
     rows = table_rows(generate(tmp_path, folder)[1])
-    assert rows["boundary.lsb_ps"][1] == "c, schematic"
+    assert rows["boundary.lsb_ps"][1] == "extracted, schematic"
 
 
 def test_missing_status_fails(tmp_path):
