@@ -3,7 +3,7 @@ Anchron datasheet
 
 Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins of a microcontroller on IHP SG13G2. It delays every edge of one core signal by a static code and drives it onto a pad with 5 pF of load. The upper three code bits (c5 to c3) pick one of eight taps of a coarse line. The lower three (c2 to c0) set how many stages of an eight-stage Vernier fine line use their slow cell, so each fine code adds the difference between a slow and a fast cell. Both lines are built from the same tristate-inverter stage, which keeps one coarse step close to eight fine steps over the corners. The fine step is untrimmed. For self-test a NAND closes both lines into a ring, and the self-test logic derives the fine step from the ring's period at fine codes 0 and 7.
 
-As an example, the 64-code sweep at tt (run A, see Results) puts the delay from in to pad at 2.538 ns for code 0 and 2.972 ns for code 63, a mean step of 6.89 ps.
+As an example, the 64-code sweep at tt (CI run, see Results) puts the delay from in to pad at 2.541 ns for code 0 and 2.975 ns for code 63, a mean step of 6.89 ps.
 
 Ports
 -----
@@ -122,7 +122,7 @@ Operating conditions
      - 200
      - MHz
 
-The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reaches 4.76 ns at code 63 and ss_hot (model, run B). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
+The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reaches 4.78 ns at code 63 and ss_hot (model, CI run). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
 
 The sign-off corners combine these ranges as below. The crossings of process and temperature (sf, fs and ff at the ends of the range) were run outside CI and are listed under Open items.
 
@@ -163,23 +163,23 @@ In normal mode every edge of in reaches the pad after the latency of code 0 plus
 
 .. figure:: datasheet_delay.png
 
-   Delay from in to pad against code. The lines are the real-number model fitted at each corner (run B). The circles are the 64-code sweep of the transistors at tt (run A), with the fine line and decoder extracted and every other block from its schematic.
+   Delay from in to pad against code. The lines are the real-number model fitted at each corner (CI run). The circles are the 64-code sweep of the transistors at tt (CI run), with the fine line and decoder extracted and every other block from its schematic.
 
 .. figure:: datasheet_linearity.png
 
-   DNL and INL over the 64 codes. The model is shown at each corner (run B) and the transistors at tt (sweep of run A, fine line and decoder extracted, other blocks schematic). The largest steps sit at the coarse boundaries, whose limits are in the boundary rows of the results.
+   DNL and INL over the 64 codes. The model is shown at each corner (CI run) and the transistors at tt (sweep of the CI run, fine line and decoder extracted, other blocks schematic). The largest steps sit at the coarse boundaries, whose limits are in the boundary rows of the results.
 
-The fine step stays between 4.3 and 11.2 ps over the corners (run A), and the model follows it within 0.4 ps. The slow corners give the largest step, and ff_cold the smallest.
+The fine step stays between 4.3 and 11.2 ps over the corners (CI run), and the model follows it within 0.4 ps. The slow corners give the largest step, and ff_cold the smallest.
 
 .. figure:: datasheet_fine_step.png
 
-   Fine step against temperature, at each corner's own supplies. Filled circles are the fine testbench (run A), in which the extracted fine line and decoder are driven through schematic stages and loaded as at the top level. Open squares are the model's fitted stage delays (run B). The dashed lines are the specification's limits.
+   Fine step against temperature, at each corner's own supplies. Filled circles are the fine testbench (CI run), in which the extracted fine line and decoder are driven through schematic stages and loaded as at the top level. Open squares are the model's fitted stage delays (CI run). The dashed lines are the specification's limits.
 
 The delay must not depend on how long in has been still. The idle testbench settles the cell at 200 MHz, holds in low for 200 ns and high for 200 ns, and compares the first pad edge after each idle with a settled edge of the same sense, at codes 0 and 56.
 
 .. figure:: datasheet_idle.png
 
-   Error of the first edge after 200 ns of idle against a settled edge, worst of codes 0 and 56 and both edges, in each corner's LSB. Transistors (idle testbench of run A), fine line and decoder extracted, other blocks schematic.
+   Error of the first edge after 200 ns of idle against a settled edge, worst of codes 0 and 56 and both edges, in each corner's LSB. Transistors (idle testbench of the CI run), fine line and decoder extracted, other blocks schematic.
 
 Self-test
 ---------
@@ -294,36 +294,11 @@ A count is known to one divided cycle. At ss_hot that leaves the reported step w
 Results
 -------
 
-The figures below come from the runs in the first table. Runs A to C were made on the circuit of commit e03d3b2, which has the same cells as 7af2234. The present circuit differs from it in one point: the fine line's output is loaded by MOS capacitors in place of disabled load cells, of the same gate area. In every run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. Run A predates the model, logic and flow benches, so their rows come from runs B to E.
+The figures below come from the clean-clone ``.ci/run`` of commit 2205693, whose circuit is the one described here: one ``signoff run`` of ``signoff/anchron.toml`` over the four corners, with the model fitted and the logic and flow benches run in the same run. In every transistor run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model's rows come from the real-number model, fitted from block runs at the same corner. Margins are the distance to the limit at the worst corner, and a blank cell is a corner at which the row does not apply. The last three rows are the project's own rows on the parked pad and the input's history.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 50
-
-   * - run
-     - command
-     - made on and from
-   * - A
-     - ``signoff run signoff/anchron.toml``
-     - commit e03d3b2, transistors
-   * - B
-     - ``signoff sim signoff/anchron.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2``
-     - commit 7af2234, the model fitted from block runs of the transistors
-   * - C
-     - ``signoff sim signoff/anchron.toml sweep --corner tt``
-     - the circuit of run B, transistors against the model fitted in the same run
-   * - D
-     - ``signoff sim signoff/anchron.toml logic``
-     - commit not recorded, the RTL and synthesised netlist in Icarus around the model
-   * - E
-     - ``signoff sim signoff/anchron.toml flow``
-     - commit not recorded, the self-test logic routed by the ORFS flow with its extracted parasitics
-
-Margins are the distance to the limit at the worst corner. A blank cell is a corner at which the row does not apply. The last three rows are the project's own rows on the input's history and the parked pad.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 10 7 8 8 8 8 19 5
+   :widths: 26 10 7 8 8 8 8 25
 
    * - row
      - limit
@@ -333,70 +308,62 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      - ss_cold
      - ff_cold
      - margin
-     - run
    * - fine step, mean of both edges
      - 1.5 to 12
      - ps
-     - 6.70
-     - 10.89
-     - 11.19
-     - 4.32
-     - 0.81 ps (ss_cold)
-     - A
+     - 6.71
+     - 10.93
+     - 11.21
+     - 4.34
+     - 0.79 ps (ss_cold)
    * - fine DNL, worst of 20 mismatch samples
      - 0.6
      - LSB
-     - 0.49
-     - 0.56
+     - 0.48
+     - 0.55
      - 0.58
-     - 0.39
-     - 0.018 LSB (ss_cold)
-     - A
+     - 0.43
+     - 0.025 LSB (ss_cold)
    * - boundary step, smallest
      - at least 0.2
      - LSB
-     - 0.98
-     - 0.64
-     - 0.35
-     - 1.32
-     - 0.15 LSB (ss_cold)
-     - A
+     - 0.96
+     - 0.62
+     - 0.34
+     - 1.30
+     - 0.14 LSB (ss_cold)
    * - boundary step, largest
      - 1.8
      - LSB
-     - 1.31
-     - 1.01
-     - 0.63
-     - 1.67
-     - 0.13 LSB (ff_cold)
-     - A
+     - 1.28
+     - 0.99
+     - 0.61
+     - 1.64
+     - 0.16 LSB (ff_cold)
    * - rise minus fall at the pad, worst code
      - 80
      - ps
-     - 26.9
-     - 25.9
-     - 14.7
-     - 37.8
-     - 42.2 ps (ff_cold)
-     - A
+     - 26.2
+     - 25.5
+     - 11.0
+     - 37.4
+     - 42.6 ps (ff_cold)
    * - ring step against direct step
      - 5
      - %
-     - 0.75
-     - 0.58
-     - 0.26
-     - 0.75
-     - 4.25 % (ff_cold)
-     - A
+     - 0.67
+     - 0.55
+     - 0.27
+     - 0.62
+     - 4.33 % (tt)
    * - core power at 200 MHz
      - 0.6 at tt
      - mW
-     - 0.563
-     -
-     -
-     -
-     - 0.037 mW
-     - A
+     - 0.558
+     - 0.430
+     - 0.422
+     - 0.723
+     - 0.042 mW (tt)
    * - pad edges missed at 200 MHz, codes 0, 7, 56, 63
      - 0
      - edges
@@ -405,43 +372,38 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      - 0
      - 0
      - met
-     - A
    * - smallest step of the 64-code sweep
      - at least 0
      - ps
-     - 6.18
+     - 5.59
      -
      -
      -
-     - 6.18 ps
-     - A
+     - 5.59 ps
    * - ring start
      - 10
      - ns
-     - 5.45
-     - 8.76
-     - 8.79
-     - 3.58
-     - 1.21 ns (ss_cold)
-     - A
+     - 5.46
+     - 8.78
+     - 8.80
+     - 3.59
+     - 1.20 ns (ss_cold)
    * - model against transistors, worst code and edge
      - 0.5 at tt
      - LSB
-     - 0.175
+     - 0.334
      -
      -
      -
-     - 0.325 LSB
-     - C
+     - 0.17 LSB
    * - failed checks of the logic testbench
      - 0
      -
-     - 0 of 45 cases
+     - 0
      -
      -
      -
      - met
-     - D
    * - logic outputs unknown after reset
      - 0
      -
@@ -450,16 +412,14 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      -
      -
      - met
-     - D
    * - reported ring period against the given period
      - 1
      - %
-     - 0.0105
+     - 0.0073
      -
      -
      -
      - 0.99 %
-     - D
    * - setup slack, slow and fast Liberty corners, 5 % derate
      - at least 0
      - ns
@@ -468,7 +428,6 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      -
      -
      - 1.643 ns
-     - E
    * - hold slack, same corners
      - at least 0
      - ns
@@ -477,7 +436,6 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      -
      -
      - 0.115 ns
-     - E
    * - route violations
      - 0
      -
@@ -486,16 +444,14 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      -
      -
      - met
-     - E
-   * - INL over 64 codes, stretch
+   * - INL over 64 codes, model, stretch
      - 1
      - LSB
-     - 0.17
+     - 0.18
      - 0.41
      - 0.58
-     - 0.64
-     - 0.36 LSB (ff_cold)
-     - B
+     - 0.59
+     - 0.41 LSB (ff_cold)
    * - fine step mismatch sigma, stretch
      - 0.5
      - ps
@@ -503,17 +459,15 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      - 0.88
      - 0.99
      - 0.26
-     - missed by 0.49 ps (ss_cold)
-     - A
+     - met at tt, where it is judged; 0.49 ps over at ss_cold
    * - I/O power at 200 MHz into 5 pF
      - reported
      - mW
      - 15.6
+     - 12.7
+     - 18.4
+     - 18.9
      -
-     -
-     -
-     -
-     - A
    * - pad below 90 % through self-test entry and exit
      - 0
      - ns
@@ -522,37 +476,34 @@ Margins are the distance to the limit at the worst corner. A blank cell is a cor
      - 0
      - 0
      - met
-     - A
    * - first edge after 200 ns idle against a settled edge
      - 0.5
      - LSB
-     - 0.11
-     - 0.498
-     - 0.13
-     - 0.019
-     - 0.002 LSB (ss_hot)
-     - A
+     - 0.062
+     - 0.343
+     - 0.059
+     - 0.009
+     - 0.157 LSB (ss_hot)
    * - spread of the settled edges
      - 0.1
      - LSB
      - 4e-6
      - 2e-5
-     - 4e-7
-     - 1e-6
+     - 3e-7
+     - 2e-6
      - met
-     - A
 
-Run A printed the mismatch sigma of the fine step at tt only. Its figures at the other corners are the standard deviation of the same run's 20 samples at each corner. The model's INL (run B) uses the LSB and line defined under Delay and linearity. The model's worst error against the sweep is 1.2 ps on the falling edge of code 17 (run C), and the sweep's own INL is 0.15 LSB.
+The fine-step sigma row is judged at tt. Its figures at the other corners are the standard deviation of the same run's 20 samples there. The model's INL uses the LSB and line defined under Delay and linearity. The model's worst error against the sweep is 2.3 ps, at code 33.
 
 Open items
 ----------
 
-The stretch row for the fine step's mismatch sigma (0.5 ps) is missed at ss_hot (0.88 ps) and ss_cold (0.99 ps). It is met at tt (0.47 ps) and ff_cold (0.26 ps), in run A. Stretch rows gate no release.
+The stretch row for the fine step's mismatch sigma (0.5 ps) is missed at ss_hot (0.88 ps) and ss_cold (0.99 ps). It is met at tt (0.47 ps) and ff_cold (0.26 ps), in the CI run. Stretch rows gate no release.
 
 The items below are still open, and no release is cut while they are.
 
 - An edge that follows a short pulse comes out early, because the line cells' keepers restore a disabled cell's inner nodes within nanoseconds. After a 1 ns pulse at ss_hot it was 17 to 18 ps early (1.8 LSB) through the front end, coarse and fine lines, on the schematic of the earlier eight- and seven-finger cells. The idle testbench measures 200 ns idles only. Stronger keepers would raise the coarse-to-fine ratio, which has no room left at ff_cold.
-- The A-to-B lag of the coarse line at tap 1 reaches 1.23 LSB at ff_cold and 0.99 LSB at tt (boundary testbench of run A), against the design's aim of 0.2 LSB. The rising and falling lags have opposite signs and cancel in the mean, so the boundary rows hold, with the largest boundary step at 1.67 LSB (ff_cold).
+- The A-to-B lag of the coarse line at tap 1 reaches 1.23 LSB at ff_cold and 0.99 LSB at tt (boundary testbench of the CI run), against the design's aim of 0.2 LSB. The rising and falling lags have opposite signs and cancel in the mean, so the boundary rows hold, with the largest boundary step at 1.67 LSB (ff_cold).
 - The co-simulation of the self-test logic with the transistor circuit in ngspice, at four corners and with a reset during a count, is not built.
 - The front-end, fine-line and boundary runs at the crossing corners are from the circuit before the line output's MOS capacitor load, so their figures may differ by about 1 %. The idle runs at the crossings are on the present circuit.
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # Generates the datasheet's plots (doc/datasheet_*.png) from one run folder of
 # `signoff run signoff/anchron.toml`: python3 doc/datasheet_plots.py RUNDIR OUTDIR.
-# Each PNG names its run below the plot. The committed ones were made from the
-# spec folders of runs A and B of the datasheet's results, taken together.
+# Each PNG names its run below the plot. The committed ones were made from the run
+# folder of the clean-clone .ci/run of commit 2205693.
 
 import argparse
 import csv

@@ -21,37 +21,40 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from one `signoff run signoff/anchron.toml` over the four corners of the locked limits (the ring at ff_cold from the clean-clone `.ci/run`; cells left blank had not finished when this page was written). In that run the pin and idle benches found no operating point at ss_cold, so their rows have no value there and stand in `signoff/pending`, with the fine line and its decoder simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The sweep row is its `sweep` bench at tt. The two model rows are newer: the model error comes from `signoff sim signoff/anchron.toml sweep --corner tt` and the model's INL from `signoff sim signoff/anchron.toml model` at the four corners, on the same design with the fine line extracted. Margins are the distance to the limit at the worst corner.
+The figures below come from the clean-clone `.ci/run` of commit 2205693 (one `signoff run` of each configuration over the four corners of the locked limits), which holds the circuit as it stands. In every run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model rows come from the real-number model fitted in the same run. Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
-| pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | no value | 0 | open at ss_cold |
-| fine step (ps) | 1.5 to 12 | 6.53 | 10.63 | 10.97 | 4.21 | 1.03 ps (ss_cold) |
-| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.52 | 0.59 | 0.61 | 0.43 | missed by 0.008 (ss_cold, 1 of 80 runs) |
-| boundary step, smallest (LSB) | at least 0.2 | 1.08 | 0.74 | 0.42 | 1.42 | 0.22 LSB (ss_cold) |
-| boundary step, largest (LSB) | at most 1.8 | 1.41 | 1.10 | 0.70 | 1.79 | 0.014 LSB (ff_cold) |
-| largest A-to-B lag at t0 and t1 (LSB) | | 1.00 | 0.90 | 0.69 | 1.25 | |
-| rise minus fall at the pad, worst code (ps) | 80 | 13.2 | 41.0 | no value | 29.2 | 39.0 ps (ss_hot); open at ss_cold |
-| core power at 200 MHz (mW) | 0.6 at tt | 0.552 | 0.426 | | 0.715 | 0.048 mW (tt) |
-| I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | | 18.9 | |
-| ring period P0 (ns) | | 3.59 | 5.78 | 5.80 | 2.35 | |
-| ring period P7 (ns) | | 3.68 | 5.93 | 5.96 | 2.41 | |
-| ring step against direct step (%) | 5 | 0.68 | 0.63 | 0.31 | 0.75 | 4.25 % (ff_cold) |
-| ring start (ns) | 10 | 5.4 | 8.7 | 8.7 | 3.5 | 1.3 ns (ss_cold) |
+| pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 | met |
+| fine step (ps) | 1.5 to 12 | 6.71 | 10.93 | 11.21 | 4.34 | 0.79 ps (ss_cold) |
+| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.48 | 0.55 | 0.58 | 0.43 | 0.025 LSB (ss_cold) |
+| boundary step, smallest (LSB) | at least 0.2 | 0.96 | 0.62 | 0.34 | 1.30 | 0.14 LSB (ss_cold) |
+| boundary step, largest (LSB) | at most 1.8 | 1.28 | 0.99 | 0.61 | 1.64 | 0.16 LSB (ff_cold) |
+| largest A-to-B lag at t0 and t1 (LSB) | | 0.99 | 0.89 | 0.68 | 1.23 | |
+| rise minus fall at the pad, worst code (ps) | 80 | 26.2 | 25.5 | 11.0 | 37.4 | 42.6 ps (ff_cold) |
+| core power at 200 MHz (mW) | 0.6 at tt | 0.558 | 0.430 | 0.422 | 0.723 | 0.042 mW (tt) |
+| I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | 18.4 | 18.9 | |
+| ring period P0 (ns) | | 3.65 | 5.86 | 5.89 | 2.39 | |
+| ring period P7 (ns) | | 3.74 | 6.02 | 6.05 | 2.46 | |
+| ring step against direct step (%) | 5 | 0.67 | 0.55 | 0.27 | 0.62 | 4.33 % (tt) |
+| ring start (ns) | 10 | 5.5 | 8.8 | 8.8 | 3.6 | 1.2 ns (ss_cold) |
 | pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
-| first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.064 | 0.347 | no value | | 0.15 LSB (ss_hot); open at ss_cold |
-| spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | | | met |
-| smallest step of the 64-code sweep (ps) | at least 0 | 6.28 | | | | 6.28 ps |
-| model against the transistors, worst code and edge (LSB) | 0.5 at tt | 0.175 | | | | 0.33 LSB (tt) |
-| model's INL over 64 codes (LSB, stretch) | 1 | 0.17 | 0.41 | 0.58 | 0.64 | 0.36 LSB (ff_cold) |
+| first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.062 | 0.343 | 0.059 | 0.009 | 0.157 LSB (ss_hot) |
+| spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | 0.0000003 | 0.000002 | met |
+| smallest step of the 64-code sweep (ps) | at least 0 | 5.59 | | | | 5.59 ps |
+| model against the transistors, worst code and edge (LSB) | 0.5 at tt | 0.334 | | | | 0.17 LSB |
+| model's INL over 64 codes (LSB, stretch) | 1 | 0.18 | 0.41 | 0.58 | 0.59 | 0.41 LSB (ff_cold) |
+| fine-step sigma, 20 mismatch samples (ps, stretch) | 0.5 | 0.47 | 0.88 | 0.99 | 0.26 | misses at ss_hot and ss_cold (judged at tt only) |
 
-The fine step's mismatch sigma is 0.45 ps at tt, 0.86 ps at ss_hot, 0.96 ps at ss_cold and 0.25 ps at ff_cold (stretch limit 0.5 ps). The idle figures come from `signoff sim signoff/anchron.toml idle --corner tt,ss_hot` on the same design. The sweep puts the path from pin to pad at 2.51 ns for code 0 at tt, with a mean step of 6.88 ps over the 63 steps. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The real-number model and its fit are described in `doc/model.rst`. Its worst error against the 64-code sweep at tt is 1.2 ps on the falling edge of code 17 (0.175 of the sweep's 6.89 ps mean step), and 0.10 LSB for the mean of both edges. The sweep in that run put the smallest step at 6.18 ps. The fine DNL misses its limit in one run of 80, and stands in `signoff/pending` with its attempts and cause, which CI prints with the rest of the open rows and the parts not yet built.
+The sweep puts the path from pin to pad at 2.54 ns for code 0 at tt, with a mean step of 6.89 ps over the 63 steps, and the model's worst error is 2.3 ps, at code 33. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
 
-The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In `signoff sim signoff/anchron.toml logic` it printed 0 failed checks in 45 cases (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0105 % as the largest error of a reported ring period (counter_report, limit 1 %). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate. In `signoff sim signoff/anchron.toml flow` it printed 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations.
+The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 2.2 to 6.3 ns, holds the fastest P0 above (2.39 ns at ff_cold) and the slowest P7 below (6.05 ns at ss_cold), and its lower bound stays above a third of the slowest period (2.02 ns). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
 
-The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction and the planted layout fault. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies, and the locked row is judged in `signoff/anchron.toml` on the same extracted line. Its fine-step row stays open there, because the bench wraps the line in blocks that are not drawn.
+The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. ANALOG_LINE Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
-The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C) are run outside CI by `make crossings` into `doc/crossings.rst`. The table there is from the eight- and seven-finger cells at L = 0.13 um with the fine line's schematic, where every limit was met. A rerun on the final cells was stopped: its idle runs met the idle row (0.04 LSB at sf_cold), but its boundary runs simulated the fine line's schematic, which has lost its wire estimates, so they are void. The crossing configuration now takes the extracted line.
+Four faults are planted, and the run caught FAULTS_LINE
+
+The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`. Every printed crossing figure meets its limit. The idle bench at fs_hot stops with a time step too small at the instant it switches to its long idle step, so that corner has no idle figure, and the front-end, fine and boundary crossing runs are from the circuit before the line output's load became MOS capacitors. Both stand in `signoff/pending`.
 
 ## Running it
 
