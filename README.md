@@ -50,9 +50,9 @@ The sweep puts the path from pin to pad at 2.54 ns for code 0 at tt, with a mean
 
 The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 2.2 to 6.3 ns, holds the fastest P0 above (2.39 ns at ff_cold) and the slowest P7 below (6.05 ns at ss_cold), and its lower bound stays above a third of the slowest period (2.02 ns). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
 
-The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. ANALOG_LINE Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
+The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the same run the line alone gave a fine step of 6.70 ps at tt, 10.91 at ss_hot, 11.24 at ss_cold and 4.31 at ff_cold on its extracted layout, and DRC, LVS and the layout fault passed. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
-Four faults are planted, and the run caught FAULTS_LINE
+Four faults are planted, each a patch applied to a copy, and the same run caught every one: the line cells without their keepers (idle_error), tap 4 of the tap mux at one finger (boundary_step_max, which moves the model's boundary offset of tap 4 from -0.24 to 119.6 ps at tt), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
 
 The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`. Every printed crossing figure meets its limit. The idle bench at fs_hot stops with a time step too small at the instant it switches to its long idle step, so that corner has no idle figure, and the front-end, fine and boundary crossing runs are from the circuit before the line output's load became MOS capacitors. Both stand in `signoff/pending`.
 
@@ -90,18 +90,19 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 
 ## CI time
 
-Measured with `signoff sim` on this machine, one ngspice thread a run, with the KLU solver. With the fine line extracted each fine run takes about 100 s of CPU, so the mismatch runs dominate.
+Wall time of each run in the clean-clone `.ci/run` of commit 2205693 on 8 cores, one ngspice thread a run, with the KLU solver. The runs shared the cores with other simulations on the machine for part of that time, so the figures are upper bounds.
 
-| bench | runs in CI | CPU time of one run |
+| bench | runs in CI | wall time of one run |
 |---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal | about 100 s, fine line extracted |
-| anchron_fine configuration | DRC, LVS, extraction, 4 corners of the fine bench, one fault | 2.9 min wall on three cores |
-| boundary | 4, and 4 more under the planted tap fault | about 8 min (ss_cold), fine line extracted |
-| pin | 4 | about 2 min |
-| ring | 4 | about 5 min (ss_cold) |
-| idle | 4, and 4 more under the planted keeper fault | about 7 min |
-| sweep | 1 (tt) | 4 processes, about 10 min wall |
-| logic | 1, and 1 more under the planted logic fault | 35 s (synthesis, testbench, reset tests), one process |
-| flow | 1 | 3.8 min wall, 6.4 min of CPU on two cores (detailed routing 2.5 min) |
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 2 to 2.8 min, 196 core-minutes in all |
+| boundary | 4, and 4 more under the planted tap fault | up to 11.3 min |
+| pin | 4 | up to 3.9 min |
+| ring | 4 | up to 16.4 min |
+| idle | 4, and 4 more under the planted keeper fault | up to 14.3 min |
+| sweep | 1 (tt), with its own block runs and fit | 12.3 min in five processes |
+| model | 4, block runs, fit and the model in Icarus | up to 5.5 min |
+| logic | 1, and 1 more under the planted logic fault | 1.2 min |
+| flow | 1 | 8.4 min on two cores |
+| anchron_fine configuration | DRC, LVS, extraction, 4 corners of the line alone, one fault | 1.2 min for the fine step at four corners |
 
-The last whole `.ci/run` on a clean clone before these changes took 13.1 minutes on 8 cores. The extracted line, the idle bench and its fault raise that to an estimated 45 to 50 minutes, over the 30 minutes the project aims at. The `minutes` of the sweep is set to 30.
+The spec check of `signoff/anchron.toml` took 58 minutes of wall time and the whole `.ci/run` 79.6 minutes (4773 s), against the 30 minutes the project aims at. The mismatch runs of the fine bench (about 200 core-minutes) and the whole-circuit ring and idle benches with their faults set that time. The `minutes` of the sweep is set to 30.
