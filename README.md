@@ -52,7 +52,7 @@ The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/
 
 The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the same run the line alone gave a fine step of 6.70 ps at tt, 10.91 at ss_hot, 11.24 at ss_cold and 4.31 at ff_cold on its extracted layout, and DRC, LVS and the layout fault passed. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
-Four faults are planted, each a patch applied to a copy, and the same run caught every one: the line cells without their keepers (idle_error), tap 4 of the tap mux at one finger (boundary_step_max, which moves the model's boundary offset of tap 4 from -0.24 to 119.6 ps at tt), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
+Four faults are planted, each a patch applied to a copy, and the same run caught every one: the line cells without their keepers (idle_error), tap 4 of the tap mux at one finger (boundary_step_max; on a patched copy at tt, before the line output's MOS capacitors, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
 
 The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`. Every printed crossing figure meets its limit. The idle bench at fs_hot stops with a time step too small at the instant it switches to its long idle step, so that corner has no idle figure, and the front-end, fine and boundary crossing runs are from the circuit before the line output's load became MOS capacitors. Both stand in `signoff/pending`.
 
