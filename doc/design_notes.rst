@@ -105,3 +105,6 @@ Stage delays of the fine line are not independent
 
 Fine code 1 left at about 1 ps
   The falling edge at fine code 1 stays 0.8 to 1.2 ps long against the model at every tap. We take it that slow stage 0, which follows the tap mux's buffer, costs stage 1 less than an inner stage does; this was not simulated separately.
+
+Idle bench at fs_hot
+  At the fs_hot crossing the idle bench stopped with a time step too small at 268.5 ns, the instant it resumes with the long idle step while the input is still, both with the disabled load cells and with the MOS capacitors on the line's output (``make crossings``). The cause is not found yet, so that crossing has no idle figure and stands in the pending list. The four sign-off corners and the other four crossings run through the same switch.
