@@ -183,6 +183,6 @@ Every figure below is from ngspice runs with the fine line extracted and every o
      - 146
      - 113
 
-At tt the model's worst error against the sweep is 1.2 ps, on the falling edge of code 17, which is 0.175 LSB of the sweep's 6.89 ps mean step (limit 0.5). The worst rising edge is off by 0.57 ps (code 35), and the mean of both edges by 0.68 ps (0.10 LSB). The sweep's own INL, by the same definition as the model's, is 0.15 LSB. The largest errors sit at fine code 1 on the falling edge, where the model is 0.8 to 1.2 ps long at every tap. There the model takes the cost that an inner slow stage has on the stage after it. We take it that stage 0's slow edge costs stage 1 less, because stage 0 follows the tap mux's buffer rather than another slow stage (not simulated separately).
+In the sweep of the clean-clone CI run of commit 2205693 the model's worst error at tt is 2.3 ps, at code 33, which is 0.334 LSB of the sweep's 6.89 ps mean step (limit 0.5). The figures below in this paragraph come from an earlier sweep, before the line's output was loaded like a stage node, where the worst error was 1.2 ps, on the falling edge of code 17 (0.175 LSB). The worst rising edge is off by 0.57 ps (code 35), and the mean of both edges by 0.68 ps (0.10 LSB). The sweep's own INL, by the same definition as the model's, is 0.15 LSB. The largest errors sit at fine code 1 on the falling edge, where the model is 0.8 to 1.2 ps long at every tap. There the model takes the cost that an inner slow stage has on the stage after it. We take it that stage 0's slow edge costs stage 1 less, because stage 0 follows the tap mux's buffer rather than another slow stage (not simulated separately).
 
 The planted fault ``tests/faults/tap_half_width.patch`` enters tap 4's input pair at one finger. On a patched copy at tt, the boundary bench gave a smallest step of -16.6 LSB and a largest of 18.8 LSB, and the model bench moved tap 4's boundary offset from -0.20 to 113.7 ps on the rising edge and from -0.07 to 125.6 ps on the falling edge, its largest boundary offset from -0.24 to 119.6 ps and its INL from 0.17 to 17.3 LSB. Every other fitted parameter moved by at most 1.1 ps.

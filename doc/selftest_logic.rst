@@ -130,7 +130,7 @@ Parameters
      - 20
      - width of the reported periods and step
 
-The plausible range comes from the ring bench with the fine line extracted, whose fastest P0 is 2.35 ns (ff_cold) and slowest P7 5.96 ns (ss_cold). The upper bound leaves 5.7 % above the slowest P7. The lower bound leaves 6.4 % below the fastest P0 and must stay above a third of the slowest period (1.99 ns), so that a ring with three edges, which runs three times faster, is always caught. The co-simulation with the transistor ring uses a few discards, a 16-cycle window and a fast ref_clk, and then the bounds are coarse in counts.
+The plausible range comes from the ring bench with the fine line extracted. In the clean-clone CI run of commit 2205693 its fastest P0 is 2.39 ns (ff_cold) and its slowest P7 6.05 ns (ss_cold), so the upper bound leaves 4.1 % above the slowest P7 and the lower bound 8 % below the fastest P0. The lower bound must stay above a third of the slowest period (2.02 ns), so that a ring with three edges, which runs three times faster, is always caught. The bounds were set from an earlier run of the same bench (2.35 and 5.96 ns), before the line's output was loaded like a stage node. A co-simulation with the transistor ring would use a few discards, a 16-cycle window and a fast ref_clk, and then the bounds are coarse in counts; it is not built yet.
 
 Results
 -------
