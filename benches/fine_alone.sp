@@ -6,12 +6,13 @@ Vf0 f0 0 {fb0*vdd}
 Vf1 f1 0 {fb1*vdd}
 Vf2 f2 0 {fb2*vdd}
 
-* 40 ps edges, about those of the tap mux's output stage
+* 40 ps edges in place of the tap mux's output stage (an estimate, not measured)
 Vin in 0 pulse(0 {vdd} 100p 40p 40p 1.5n 4n)
 
 Xfine in fout f0 f1 f2 vdd 0 anchron_fine
 
-* About a stage node's load: the next stage's gates and the wire of the top level's output.
+* Estimated load of the top level's output node (shifter, feedback wire, select and MOS
+* capacitors). With it the step agrees with the whole-path fine bench within 0.1 % at tt.
 Cload fout 0 30f
 
 .save v(in) v(fout)
