@@ -12,7 +12,7 @@ Vin in 0 pulse(0 {vdd} 100p 40p 40p 1.5n 4n)
 Xfine in fout f0 f1 f2 vdd 0 anchron_fine
 
 * Estimated load of the top level's output node (shifter, feedback wire, select and MOS
-* capacitors). With it the step agrees with the whole-path fine bench within 0.1 % at tt.
+* capacitors). With it the step agrees with the whole-path fine bench within 0.2 % at tt.
 Cload fout 0 30f
 
 .save v(in) v(fout)
