@@ -1,10 +1,10 @@
 fine line: tap-mux output stage into anchron_fine, loaded as at the top level
-.param fb0=0 fb1=0 fb2=0
 .csparam vmid={vdd/2}
+.csparam vsupply={vdd}
 Vdd vdd 0 {vdd}
-Vf0 f0 0 {fb0*vdd}
-Vf1 f1 0 {fb1*vdd}
-Vf2 f2 0 {fb2*vdd}
+Vf0 f0 0 0
+Vf1 f1 0 0
+Vf2 f2 0 0
 Vsrc src 0 pulse(0 {vdd} 100p 50p 50p 1.3n 4n)
 Rs src in 50
 
@@ -31,20 +31,28 @@ XMLN 0 fout 0 0 sg13_lv_nmos w=5.7u l=0.15u ng=19
 
 .save v(in) v(fout)
 
+* Go straight to gmin stepping. The plain Newton attempt failed at every code of the
+* CI run of 2205693 and costs 100 iterations, and gmin stepping starts from zero either way.
+.option noopiter
+
 .control
 let code = 0
 while code < 8
-  let b0 = code % 2
-  let b1 = floor(code / 2) % 2
-  let b2 = floor(code / 4)
-  alterparam fb0 = $&b0
-  alterparam fb1 = $&b1
-  alterparam fb2 = $&b2
-  reset
+  let v0 = vsupply * (code % 2)
+  let v1 = vsupply * (floor(code / 2) % 2)
+  let v2 = vsupply * floor(code / 4)
 
-  * the second period is measured: the first edges still carry the operating
-  * point's charge on the floating inner nodes of the disabled cells
-  tran 10p 7.8n
+  * Set the code by alter rather than alterparam, because the reset that alterparam needs
+  * parses the netlist again (2 s a code). Each tran still starts from its own operating point.
+  alter vf0 dc = $&v0
+  alter vf1 dc = $&v1
+  alter vf2 dc = $&v2
+
+  * The second period is measured, because the first edges still carry the operating
+  * point's charge on the floating inner nodes of the disabled cells. Keep the 10 ps step,
+  * since 5 ps moves every delay by 0.6 ps. The stop is 250 ps after the slowest measured
+  * edge of the CI run of 2205693 (7.25 ns, a mismatch sample at ss_cold).
+  tran 10p 7.5n
   meas tran tr{$&code} trig v(in) val=$&vmid rise=2 targ v(fout) val=$&vmid fall=2
   meas tran tf{$&code} trig v(in) val=$&vmid fall=2 targ v(fout) val=$&vmid rise=2
   let rise_ps = tr{$&code} * 1e12
