@@ -224,7 +224,7 @@ The self-test logic sits beside the cell on sg13g2_stdcell and drives its code a
      - computes P0, P7 and the step in normal mode
      - park_b high
 
-A count that is zero, overflows or lies outside the plausible period range (2.2 to 6.3 ns) stops the ring for two cycles and starts again from S_CODE. A second bad count sets ``error`` and leaves through S_STOP without a division. In the product WINDOW is 8192 cycles of a 50 MHz ref_clk and DISCARD is 64. A reset during the test drops ring_en at once. The code (to 0) and pin_en follow two to three ref_clk cycles later, and park_b rises two cycles after them, so no edge in flight is cut. rst_n must be held low for at least five ref_clk cycles from power-up. The page Self-test logic gives the counting, the divider and the timing exceptions.
+A count that is zero, overflows or lies outside the plausible period range (2.2 to 6.3 ns) stops the ring for two cycles and starts again from S_CODE. A second bad count sets ``error`` and leaves through S_STOP without a division. In the product WINDOW is 8192 cycles of a 50 MHz ref_clk and DISCARD is 64. A reset during the test drops ring_en at once. The code (to 0) and pin_en follow two to three ref_clk cycles later, and park_b rises two cycles after them, so no edge in flight is cut. rst_n must be held low for at least five ref_clk cycles from power-up. The page Self-test logic gives the counting, the divider and the timing exceptions. The logic has also been run in Icarus inside ngspice around the whole transistor circuit at the four corners, on a 16-cycle window of a 160 MHz ref_clk with a reset during a count. Every count lay within one of the window over four periods measured in the same run, the pad stayed parked and the exit order held (the page Self-test logic gives the figures).
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +504,6 @@ The items below are still open, and no release is cut while they are.
 
 - An edge that follows a short pulse comes out early, because the line cells' keepers restore a disabled cell's inner nodes within nanoseconds. After a 1 ns pulse at ss_hot it was 17 to 18 ps early (1.8 LSB) through the front end, coarse and fine lines, on the schematic of the earlier eight- and seven-finger cells. The idle testbench measures 200 ns idles only. Stronger keepers would raise the coarse-to-fine ratio, which has no room left at ff_cold.
 - The A-to-B lag of the coarse line at tap 1 reaches 1.23 LSB at ff_cold and 0.99 LSB at tt (boundary testbench of the CI run), against the design's aim of 0.2 LSB. The rising and falling lags have opposite signs and cancel in the mean, so the boundary rows hold, with the largest boundary step at 1.67 LSB (ff_cold).
-- The co-simulation of the self-test logic with the transistor circuit in ngspice, at four corners and with a reset during a count, is not built.
 - The front-end, fine-line and boundary runs at the crossing corners are from the circuit before the line output's MOS capacitor load, so their figures may differ by about 1 %. The idle runs at the crossings are on the present circuit.
 
 Layout

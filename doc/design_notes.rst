@@ -108,3 +108,15 @@ Fine code 1 left at about 1 ps
 
 Idle bench at fs_hot
   At the fs_hot crossing the idle bench stopped with a time step too small at 268.5 ns, the instant it resumes with the long idle step while the input is still, both with the disabled load cells and with the MOS capacitors on the line's output (``make crossings``). The cause is not found yet, so that crossing has no idle figure and stands in the pending list. The four sign-off corners and the other four crossings run through the same switch.
+
+Co-simulated ring 9 % slow
+  The co-simulation bench first set ngspice's xtrtol to 7, so that the transistors kept the step control of the other whole-circuit benches, and a 200 ps largest step for its long quiet stretches. Its ring periods then came out 8 to 9 % long (P0 3.95 ns at tt against 3.65 ns on the ring bench), and at ss_hot and ss_cold the P0 count fell below the plausible bound, so the self-test restarted and ended with its error flag. The ring bench alone at tt gave the cause: with trtol 7 a 200 ps largest step made P0 8.8 % long and a 50 ps step 3.5 % long, so the time step and not the truncation estimate sets the accuracy there. XSPICE's own trtol of 1 with a 200 ps step put P0 0.5 % long at a third of the CPU time of the 10 ps step, and the bench now keeps it. A 20 ps step with trtol 7 made the ring bench stop with a time step too small at the fine code's switch (node vc2#branch, 131.3 ns).
+
+d_cosim output delay
+  d_cosim delays every output event by 1 ns unless told otherwise, so ring_en fell 1.03 ns after the reset. The bench sets a 100 ps delay.
+
+Controller's prints in d_cosim
+  Icarus refused a $strobe of the state's name (a method call), and the states were printed before the flags of the same edge had settled. The co-simulation top prints 1 ps after each state change instead.
+
+Fine bench run time
+  Each code of the fine benches parsed the netlist again (about 2 s), because alterparam needs a reset, and spent 100 iterations on a plain Newton operating point that failed at every code and corner before gmin stepping took over. The codes are now set with alter on their sources and the benches skip the Newton attempt (noopiter). Every figure at the four nominal corners and of two ss_cold mismatch samples came out unchanged (signoff sim, fine line extracted), and a run takes 12 to 18 % less CPU. The delays are limited by the time step: at tt a 5 ps step moves every delay by about -0.6 ps but the fine step by 0.1 %, and a 20 ps step moves the delays by 1.7 to 2.9 ps, so the 10 ps step stays.

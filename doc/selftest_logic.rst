@@ -130,7 +130,7 @@ Parameters
      - 20
      - width of the reported periods and step
 
-The plausible range comes from the ring bench with the fine line extracted. In the clean-clone CI run of commit 2205693 its fastest P0 is 2.39 ns (ff_cold) and its slowest P7 6.05 ns (ss_cold), so the upper bound leaves 4.1 % above the slowest P7 and the lower bound 8 % below the fastest P0. The lower bound must stay above a third of the slowest period (2.02 ns), so that a ring with three edges, which runs three times faster, is always caught. The bounds were set from an earlier run of the same bench (2.35 and 5.96 ns), before the line's output was loaded like a stage node. A co-simulation with the transistor ring would use a few discards, a 16-cycle window and a fast ref_clk, and then the bounds are coarse in counts; it is not built yet.
+The plausible range comes from the ring bench with the fine line extracted. In the clean-clone CI run of commit 2205693 its fastest P0 is 2.39 ns (ff_cold) and its slowest P7 6.05 ns (ss_cold), so the upper bound leaves 4.1 % above the slowest P7 and the lower bound 8 % below the fastest P0. The lower bound must stay above a third of the slowest period (2.02 ns), so that a ring with three edges, which runs three times faster, is always caught. The bounds were set from an earlier run of the same bench (2.35 and 5.96 ns), before the line's output was loaded like a stage node. In the co-simulation with the transistor ring (16 cycles of a 160 MHz ref_clk) the bounds are 4 and 11 counts, and the slowest P7 sits at 4.1 counts.
 
 Results
 -------
@@ -220,6 +220,77 @@ Monitors in the testbench check the order of the pins on every change: ring_en r
 The run of ``signoff sim signoff/anchron.toml logic`` printed 0 failed checks in 45 cases, 0 unknown outputs after reset and 0.0113 % as the largest period error (limit 1 %). The step errors of the DR7 cases were +0.14 % (tt), -0.83 % (ss_hot), -0.47 % (ss_cold) and +0.63 % (ff_cold). The command took 41 s of CPU, of which the testbench takes about 35 s.
 
 The planted fault ``tests/faults/logic_park_before_pin.patch`` raises park_b one cycle before pin_en at the exit, and the bench then reports 31 failed checks.
+
+Co-simulation with the transistors
+---------------------------------
+
+``python3 -m anchron.cosim`` (the ``cosim`` bench, at every corner) runs the RTL in Icarus inside ngspice, through XSPICE's d_cosim, around the whole transistor circuit of ``benches/cosim.sp``. The top ``benches/cosim/anchron_cosim_top.sv`` takes ref_clk, rst_n, start, code_write and ring_clk from the circuit through bridges at vdd/2 and drives the code, pin_en, ring_en and park_b back with 50 ps edges. At the product's window a count would need 164 us of ring, so the bench runs a window of 16 cycles and two discards on a 160 MHz ref_clk. That is the fastest reference at which the plausible bounds (4 and 11 counts at this window) still hold the slowest corner's P7 (4.13 counts) and the fastest P0 (10.5 counts). The step itself is below one count here and is left to the logic and ring benches.
+
+The bench writes code 21 in normal mode, toggles the pin, starts a self-test and resets the controller 53 to 72 ns into its count at fine code 0. After the reset it writes code 21 again, toggles the pin and starts a second self-test, which runs to its exit, and then toggles the pin once more. The pin is held high through both self-tests. From the controller's printed states and the recorded waveforms it checks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - what it holds
+   * - count_error
+     - each count of the second self-test against 16 T / (4 P), with P the ring period at that fine code measured on ring_clk in the same run (row cosim_count, at most one count)
+   * - pad_low_ns
+     - time the pad spends below 90 % of vddio from park_b falling to the pin's first edge after park_b rises, in both self-tests (row cosim_pad_parked, 0)
+   * - failures
+     - failed checks (row cosim_sequence, 0): the reset falls inside a count, the second self-test ends without a flag or restart, ring_en falls within 1 ns of the reset and of the last count's end, the ring's last edge comes before the code and pin_en move, park_b rises at least a cycle after pin_en, the code reads 21 before the first self-test, 0 after the reset and 21 after the exit, and every pin edge in normal mode reaches the pad
+
+A signoff sim run of the bench at the four corners (fine line extracted, every other block from its schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - limit
+   * - P0, P7 (ns)
+     - 3.667, 3.764
+     - 5.904, 6.065
+     - 5.917, 6.078
+     - 2.402, 2.464
+     -
+   * - counts P0, P7
+     - 7, 6
+     - 4, 4
+     - 4, 4
+     - 10, 10
+     -
+   * - count_error
+     - 0.64
+     - 0.23
+     - 0.23
+     - 0.41
+     - 1
+   * - pad_low_ns
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU (s)
+     - 862
+     - 620
+     - 630
+     - 10, 10PU
+     -
+
+The periods are 0.3 to 0.7 % longer than those of the ring bench in the CI run of 2205693 (3.648 and 3.744 ns at tt). XSPICE lowers the transient's truncation tolerance trtol from 7 to 1 once an A device is present, and the bench keeps that with a 200 ps largest step. On the ring bench alone at tt those settings put P0 at 3.668 ns, against 3.648 ns at the ring bench's own 10 ps step with trtol 7. With trtol 7 and a 200 ps step the ring came out 9 % slow and the slow corners' counts fell below the plausible bound (see the design notes).
 
 Flow
 ----

@@ -48,7 +48,7 @@ The figures below come from the clean-clone `.ci/run` of commit 2205693 (one `si
 
 The sweep puts the path from pin to pad at 2.54 ns for code 0 at tt, with a mean step of 6.89 ps over the 63 steps, and the model's worst error is 2.3 ps, at code 33. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
 
-The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 2.2 to 6.3 ns, holds the fastest P0 above (2.39 ns at ff_cold) and the slowest P7 below (6.05 ns at ss_cold), and its lower bound stays above a third of the slowest period (2.02 ns). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
+The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 2.2 to 6.3 ns, holds the fastest P0 above (2.39 ns at ff_cold) and the slowest P7 below (6.05 ns at ss_cold), and its lower bound stays above a third of the slowest period (2.02 ns). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In a `signoff sim` run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
 
 The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the same run the line alone gave a fine step of 6.70 ps at tt, 10.91 at ss_hot, 11.24 at ss_cold and 4.31 at ff_cold on its extracted layout, and DRC, LVS and the layout fault passed. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
@@ -72,17 +72,18 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 | `make idle-long` | the idle bench with a 5 µs idle at tt, outside CI |
 | `make logic` | synthesises the self-test logic, then runs its testbench and reset test in Icarus and prints the logic figures |
 | `make flow` | runs the self-test logic through the ORFS flow to routing in `build/flow` and prints its slack and route violations |
+| `make sim BENCH=cosim CORNER=tt` | the self-test logic in Icarus inside ngspice around the whole circuit at one corner |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
-| `benches/` | the sign-off decks (fine, boundary, pin, ring, idle), the block decks in `benches/blocks/` and the self-test logic's testbenches in `benches/logic/` |
+| `benches/` | the sign-off decks (fine, boundary, pin, ring, idle, cosim), the block decks in `benches/blocks/`, the self-test logic's testbenches in `benches/logic/` and the co-simulation's top in `benches/cosim/` |
 | `rtl/` | the self-test logic, SystemVerilog |
 | `flow/` | the ORFS design files of the self-test logic: configuration, SDC and the flow's hooks |
 | `model/` | the real-number model of the cell |
-| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the logic and flow bench commands and the crossing table |
+| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the logic, flow and co-simulation bench commands and the crossing table |
 | `layout/` | the Magic script that draws the fine line and decoder |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
