@@ -1,6 +1,5 @@
 """Co-simulation bench, the self-test controller in Icarus around the whole circuit: python3 -m anchron.cosim."""
 
-import os
 import re
 import resource
 import subprocess
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from anchron.bench import corner_inputs
 from anchron import figures as fig
 from anchron import logic
 from anchron.waves import MeasureError, crossings, read_wrdata
@@ -343,13 +343,12 @@ def run_ngspice(folder, deck):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"anchron.cosim: {missing} is not set", file=sys.stderr)
+    inputs = corner_inputs()
+    if inputs is None:
+        print("anchron.cosim: SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR is not set",
+              file=sys.stderr)
         return 2
+    header, netlist, folder = inputs
     try:
         compile_controller(folder)
         deck = write_deck(folder, header, netlist)

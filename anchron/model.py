@@ -1,6 +1,5 @@
 """Block runs, fit and checks of the real-number model: python3 -m anchron.model."""
 
-import os
 import resource
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from anchron.bench import corner_inputs
 from anchron import figures as fig
 from anchron.waves import MeasureError, crossings, read_wrdata
 
@@ -530,13 +530,12 @@ def fit_corner(folder, header, netlist):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"anchron.model: {missing} is not set", file=sys.stderr)
+    inputs = corner_inputs()
+    if inputs is None:
+        print("anchron.model: SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR is not set",
+              file=sys.stderr)
         return 2
+    header, netlist, folder = inputs
     try:
         params, report = fit_corner(folder, header, netlist)
         write_parameters(folder / "anchron_params.txt", params)

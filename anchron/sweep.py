@@ -16,6 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from anchron.bench import corner_inputs
 from anchron import figures as fig
 from anchron import model
 from anchron.waves import MeasureError
@@ -83,13 +84,12 @@ def chunks(codes, count):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"anchron.sweep: {missing} is not set", file=sys.stderr)
+    inputs = corner_inputs()
+    if inputs is None:
+        print("anchron.sweep: SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR is not set",
+              file=sys.stderr)
         return 2
+    header, netlist, folder = inputs
     processes = max(int(os.environ.get("ANCHRON_PROCESSES", PROCESSES)) - 1, 1)
     top = Path("cells/anchron.spice").resolve()
 
