@@ -1,6 +1,7 @@
 Anchron boundary bench: input buffer to fine line, level shifter as load, codes 0, 7 and each coarse boundary
 .param code=0
 .csparam vmid={vdd/2}
+.csparam vio_settled={0.9*vddio}
 
 Vdd vdd 0 {vdd}
 Vddio vddio 0 {vddio}
@@ -29,7 +30,7 @@ Xls fine_out vdd out_p out_n vdd 0 vddio 0 anchron_ls
 Cout_p out_p 0 10f
 Cout_n out_n 0 10f
 
-.save v(in) v(fine_out) v(t0) v(t1) v(xcoarse.a7) v(xcoarse.b6)
+.save v(in) v(fine_out) v(out_p) v(out_n) v(t0) v(t1) v(xcoarse.a7) v(xcoarse.b6)
 
 .control
 foreach code 0 7 8 15 16 23 24 31 32 39 40 47 48 55 56
@@ -38,7 +39,41 @@ foreach code 0 7 8 15 16 23 24 31 32 39 40 47 48 55 56
 
   * the second period is measured: the first edges still carry the operating
   * point's charge on the floating inner nodes of the disabled cells
+
+  * Between the moment the shifter's slow output has settled and 50 ps before the
+  * next input edge (3.1, 6.1 and 9.1 ns) nothing moves, so the step may grow there.
+  * Each input edge then starts from 10 ps steps as in a plain run, because ngspice
+  * reads its largest step anew on each resume. The run stops at the last measured
+  * edge. All stops but the wake-ups are on nodes, since a stop on time sets a
+  * breakpoint, and one inside a measured edge moved its delay by 0.05 ps.
+  let wake = 3.05n
+  stop when v(out_p) gt $&vio_settled
   tran 10p 12.2n
+  foreach half 1 2 3
+    delete all
+    if time[length(time) - 1] < wake
+      set nostepsizelimit
+      stop when time > $&wake
+      resume
+      delete all
+      unset nostepsizelimit
+    end
+    let wake = wake + 3n
+
+    * next stop: the shifter after each input edge, then the measured edge
+    if $half = 1
+      stop when v(out_n) gt $&vio_settled
+    end
+    if $half = 2
+      stop when v(out_p) gt $&vio_settled
+    end
+    if $half = 3
+      stop when v(fine_out) gt $&vmid
+    end
+    resume
+  end
+  delete all
+
   meas tran rise_{$code} trig v(in) val=$&vmid rise=2 targ v(fine_out) val=$&vmid fall=2
   meas tran fall_{$code} trig v(in) val=$&vmid fall=2 targ v(fine_out) val=$&vmid rise=2
   let rise_ps = rise_{$code} * 1e12

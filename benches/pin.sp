@@ -7,13 +7,18 @@ Anchron pin bench: whole circuit at 200 MHz into 5 pF, codes 0, 7, 56 and 63
 .csparam vdd_cs={vdd}
 .csparam vddio_cs={vddio}
 .csparam period_cs={period}
+.csparam pad_low={0.1*vddio}
+.csparam last_crossed={1n+4*period}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vddio vddio 0 {vddio}
 
-* 200 MHz square wave through 50 ohm
-Vsource source 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
+* 200 MHz square wave through 50 ohm, four pulses
+* A pin edge is judged only when two periods after it are on record, so the edges from
+* 21 ns on were never judged. Every judged edge keeps the edges before it and the one
+* in flight behind it.
+Vsource source 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period} 4)
 Rsource source in 50
 
 * static code and mode pins
@@ -49,7 +54,21 @@ echo "period_ns = $&period_ns"
 foreach code 0 7 56 63
   alterparam code = $code
   reset
+
+  * Once the last pad edge has settled the circuit rests, so the step may grow for the
+  * rest of the record (ngspice reads its largest step anew on each resume). The first
+  * stop comes after the last measured pad edge has crossed its middle (20.8 ns at
+  * most, ss_hot), because a pause moves the later steps slightly.
+  stop when time > $&last_crossed
   tran 20p 27n
+  delete all
+  stop when v(pad) lt $&pad_low
+  resume
+  delete all
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+
   wrdata pin_{$code}.txt v(in) v(pad) v(xdut.xdriver.gp) v(xdut.xdriver.gn)
 
   * power over two whole periods after the first
