@@ -18,17 +18,20 @@ Anchron idle bench: first pad edge after 200 ns idle low and high against settle
 .csparam settle_stop_cs={start + 7*period}
 .csparam stop_cs={burst_c + 3*period}
 
-* The largest step is 10 ps but for the middle of each idle, from four periods after the
-* last edge to four periods and one long step before the next. With 20 ps the first edge
-* after an idle scattered by 0.7 ps against a settled one, from the step control alone.
+* The largest step is 10 ps but for the middle of each idle, from 2.5 periods after the
+* last edge to 1.5 periods before the next, half a period beyond the window in which the
+* post script checks the step. With 20 ps the first edge after an idle scattered by 0.7 ps
+* against a settled one, from the step control alone.
+* A stop lands on its time, which ngspice makes a breakpoint, and the run halts one shorter
+* step later, so the fine steps resume 6.75 ns before a burst.
 .param step=10p
 .csparam step_cs={step}
 .param long_step=1
 .csparam long_step_cs={long_step}
-.param wake={4*period + (burst_c + 3*period)/50}
-.csparam quiet_a_cs={start + 8.5*period}
+.param wake={1.5*period}
+.csparam quiet_a_cs={start + 7*period}
 .csparam wake_b_cs={burst_b - wake}
-.csparam quiet_b_cs={burst_b + 9*period}
+.csparam quiet_b_cs={burst_b + 7.5*period}
 .csparam wake_c_cs={burst_c - wake}
 
 * supplies

@@ -56,7 +56,27 @@ Xdivide4 divided divided_b half_b divided_b ring_en vdd 0 sg13g2_dfrbp_1
 .control
 echo "vdd_v = $&vdd_cs"
 echo "vddio_v = $&vddio_cs"
-tran 2p 250n 0 10p
+
+* The largest step is 10 ps through the direct delays and the ring. From 43 ns, 1.2 ns after
+* the last measured pad edge at ss_hot, to 75 ns, and after 182 ns, where only the parked pad
+* is measured, it is left to the step control. ngspice takes the print step as the largest
+* step, or (tstop - tstart)/50 under nostepsizelimit, and reads it anew on each resume.
+* The fine steps resume 6.3 ns before ring enable. Long steps leave the line nodes ringing by
+* microvolts, and resuming at 80.5 ns moved the ring's start by 0.09 ps.
+stop when time > 43n
+tran 10p 250n
+delete all
+set nostepsizelimit
+stop when time > 75n
+resume
+delete all
+unset nostepsizelimit
+stop when time > 182n
+resume
+delete all
+set nostepsizelimit
+resume
+unset nostepsizelimit
 
 * direct delays in pin mode
 meas tran rise_56 trig v(in) val=$&vmid rise=2 targ v(pad) val=$&vpad rise=2
