@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 2205693 (one `signoff run` of each configuration over the four corners of the locked limits), which holds the circuit as it stands. In every run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model rows come from the real-number model fitted in the same run. Margins are the distance to the limit at the worst corner.
+The figures below come from the clean-clone `.ci/run` of commit dec49c4 (one `signoff run` of each configuration over the four corners of the locked limits), which holds the circuit as it stands. At the precision printed here they are the same as in the earlier run of commit 2205693, which some documents still name, because only the benches' step schedules changed in between. In every run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model rows come from the real-number model fitted in the same run. Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
@@ -39,6 +39,8 @@ The figures below come from the clean-clone `.ci/run` of commit 2205693 (one `si
 | ring step against direct step (%) | 5 | 0.67 | 0.55 | 0.27 | 0.62 | 4.33 % (tt) |
 | ring start (ns) | 10 | 5.5 | 8.8 | 8.8 | 3.6 | 1.2 ns (ss_cold) |
 | pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
+| self-test logic around the transistors: count against window/(4P) (counts) | 1 | 0.64 | 0.23 | 0.23 | 0.41 | 0.36 counts (tt) |
+| the same: pad below 90 % while parked (ns), failed sequence checks | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.062 | 0.343 | 0.059 | 0.009 | 0.157 LSB (ss_hot) |
 | spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | 0.0000003 | 0.000002 | met |
 | smallest step of the 64-code sweep (ps) | at least 0 | 5.59 | | | | 5.59 ps |
@@ -48,7 +50,7 @@ The figures below come from the clean-clone `.ci/run` of commit 2205693 (one `si
 
 The sweep puts the path from pin to pad at 2.54 ns for code 0 at tt, with a mean step of 6.89 ps over the 63 steps, and the model's worst error is 2.3 ps, at code 33. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
 
-The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 2.2 to 6.3 ns, holds the fastest P0 above (2.39 ns at ff_cold) and the slowest P7 below (6.05 ns at ss_cold), and its lower bound stays above a third of the slowest period (2.02 ns). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In a `signoff sim` run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
+The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 2.2 to 6.3 ns, holds the fastest P0 above (2.39 ns at ff_cold) and the slowest P7 below (6.05 ns at ss_cold), and its lower bound stays above a third of the slowest period (2.02 ns). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
 
 The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the same run the line alone gave a fine step of 6.70 ps at tt, 10.91 at ss_hot, 11.24 at ss_cold and 4.31 at ff_cold on its extracted layout, and DRC, LVS and the layout fault passed. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
@@ -91,19 +93,20 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 
 ## CI time
 
-Wall time of each run in the clean-clone `.ci/run` of commit 2205693 on 8 cores, one ngspice thread a run, with the KLU solver. The runs shared the cores with other simulations on the machine for part of that time, so the figures are upper bounds.
+Wall time of each run in the clean-clone `.ci/run` of commit dec49c4 on 8 cores, one ngspice thread a run, with the KLU solver. The runs share the cores, at times about twelve processes on the eight, so a wall time is an upper bound on the CPU time.
 
 | bench | runs in CI | wall time of one run |
 |---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal | 2 to 2.8 min, 196 core-minutes in all |
-| boundary | 4, and 4 more under the planted tap fault | up to 11.3 min |
-| pin | 4 | up to 3.9 min |
-| ring | 4 | up to 16.4 min |
-| idle | 4, and 4 more under the planted keeper fault | up to 14.3 min |
-| sweep | 1 (tt), with its own block runs and fit | 12.3 min in five processes |
-| model | 4, block runs, fit and the model in Icarus | up to 5.5 min |
-| logic | 1, and 1 more under the planted logic fault | 1.2 min |
-| flow | 1 | 8.4 min on two cores |
-| anchron_fine configuration | DRC, LVS, extraction, 4 corners of the line alone, one fault | 1.2 min for the fine step at four corners |
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal | up to 1.7 min, 120 core-minutes in all |
+| boundary | 4, and 4 more under the planted tap fault | up to 9.3 min |
+| pin | 4 | up to 2.6 min |
+| ring | 4 | up to 9.7 min |
+| idle | 4, and 4 more under the planted keeper fault | up to 7.7 min |
+| cosim | 4 | up to 17.9 min (ff_cold) |
+| sweep | 1 (tt), with its own block runs and fit | 9.6 min in five processes |
+| model | 4, block runs, fit and the model in Icarus | up to 4.0 min |
+| logic | 1, and 1 more under the planted logic fault | 1.0 min |
+| flow | 1 | 6.2 min on two cores |
+| anchron_fine configuration | DRC, LVS, extraction, 4 corners of the line alone, one fault | 51 s for the fine step at four corners |
 
-The spec check of `signoff/anchron.toml` took 58 minutes of wall time and the whole `.ci/run` 79.6 minutes (4773 s), against the 30 minutes the project aims at. The mismatch runs of the fine bench (about 200 core-minutes) and the whole-circuit ring and idle benches with their faults set that time. The `minutes` of the sweep is set to 30.
+The spec check of `signoff/anchron.toml` took 47 minutes of wall time, its faults 13 minutes, and the whole `.ci/run` 61.3 minutes (3680 s), against the 30 minutes the project aims at. Against the run of 2205693 (79.6 minutes) the fine, boundary, pin, ring and idle benches now take longer steps only where the circuit rests and no figure is read (see the design notes), and the new co-simulation adds about 55 core-minutes. Every bench's time step through its measured edges sets its accuracy (a 20 ps step moves the fine delays by 2 to 3 ps), so the remaining time is what the 10 and 20 ps steps over the measured records cost. The `minutes` of the sweep is set to 30.
