@@ -110,7 +110,7 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - 20
      - A co-simulation of the self-test controller around the transistor circuit at the product's window would take hours. Two counts of 2^13 cycles of a 50 MHz ref_clk are about 330 us of ring, and the ring bench simulates 250 ns of the whole circuit in about 11 min of CPU at ss_cold, so one corner would need about 240 hours.
      - medium
-     - The discard count and the window length are parameters of the logic (64 and 2^13 in the product). The co-simulation runs two discards and a 16-cycle window on a 160 MHz ref_clk (735 ns of whole circuit, 620 to 862 s of CPU a corner in a signoff sim run) and checks each count against window/(4P) within one count, and the step's accuracy stays with the counter_report and ring_step rows. At its rate of about 1.2 s of CPU per simulated ns at tt, the product's window would take about 110 hours a corner.
+     - The discard count and the window length are parameters of the logic (64 and 2^13 in the product). The co-simulation runs two discards and a 16-cycle window on a 160 MHz ref_clk (735 ns of whole circuit, 620 to 1133 s of CPU a corner in a signoff sim run) and checks each count against window/(4P) within one count, and the step's accuracy stays with the counter_report and ring_step rows. At its rate of about 1.2 s of CPU per simulated ns at tt, the product's window would take about 110 hours a corner.
      - cosim bench at the four corners (rows cosim_count, cosim_pad_parked and cosim_sequence); logic bench at the product's window
    * - 21
      - The planted fault that must move a model figure cannot go into the fine line. Every bench simulates the extracted line, so a patch to its schematic moves nothing.

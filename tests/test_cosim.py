@@ -1,8 +1,8 @@
 """Tests of the co-simulation bench's reading and judging (anchron.cosim).
 
-The scenario below is a made-up record with the timeline of benches/cosim.sp:
-a reset inside the first self-test's count, a second self-test to its exit,
-ring periods of 4.0 ns at fine code 0 and 4.1 ns at fine code 7.
+The scenario below is a made-up record on an 80 MHz reference: a reset inside
+the first self-test's count, a second self-test to its exit, ring periods of
+4.0 ns at fine code 0 and 4.1 ns at fine code 7.
 """
 
 import numpy as np
