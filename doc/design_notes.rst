@@ -110,7 +110,7 @@ Idle bench at fs_hot
   At the fs_hot crossing the idle bench stopped with a time step too small at 268.5 ns (261.0 ns once the fine steps ended 2.5 periods after a burst), the instant it resumes with the long idle step while the input is still, both with the disabled load cells and with the MOS capacitors on the line's output (``make crossings``). The Newton iteration fails on the branch current of an ideal source: of Vc2 (code bit 2, held at 0 V), and of the vddio supply once every code line was driven through 1 kohm in a copy of the run (code 0 and 56, 401 s of CPU). The cause is not found yet, so that crossing has no idle figure and stands in the pending list. The four sign-off corners and the other four crossings run through the same switch.
 
 Co-simulated ring 9 % slow
-  The co-simulation bench first set ngspice's xtrtol to 7, so that the transistors kept the step control of the other whole-circuit benches, and a 200 ps largest step for its long quiet stretches. Its ring periods then came out 8 to 9 % long (P0 3.95 ns at tt against 3.65 ns on the ring bench), and at ss_hot and ss_cold the P0 count fell below the plausible bound, so the self-test restarted and ended with its error flag. The ring bench alone at tt gave the cause: with trtol 7 a 200 ps largest step made P0 8.8 % long and a 50 ps step 3.5 % long, so the time step and not the truncation estimate sets the accuracy there. XSPICE's own trtol of 1 with a 200 ps step put P0 0.5 % long at a third of the CPU time of the 10 ps step, and the bench now keeps it. A 20 ps step with trtol 7 made the ring bench stop with a time step too small at the fine code's switch (node vc2#branch, 131.3 ns).
+  The co-simulation bench first set ngspice's xtrtol to 7, so that the transistors kept the step control of the other whole-circuit benches, and a 200 ps largest step for its long quiet stretches. Its ring periods then came out 8 to 9 % long (P0 3.95 ns at tt against 3.65 ns on the ring bench), and at ss_hot and ss_cold the P0 count fell below the plausible bound, so the self-test restarted and ended with its error flag. Runs of the ring bench's deck alone at tt (ngspice, fine line extracted, outside the repository) gave the cause: with trtol 7 a 200 ps largest step made P0 8.8 % long and a 50 ps step 3.5 % long, so the time step and not the truncation estimate sets the accuracy there. XSPICE's own trtol of 1 with a 200 ps step put P0 0.5 % long at a third of the CPU time of the 10 ps step, and the bench now keeps it. A 20 ps step with trtol 7 made the ring bench stop with a time step too small at the fine code's switch (node vc2#branch, 131.3 ns).
 
 d_cosim output delay
   d_cosim delays every output event by 1 ns unless told otherwise, so ring_en fell 1.03 ns after the reset. The bench sets a 100 ps delay.
@@ -122,13 +122,13 @@ Fine bench run time
   Each code of the fine benches parsed the netlist again (about 2 s), because alterparam needs a reset, and spent 100 iterations on a plain Newton operating point that failed at every code and corner before gmin stepping took over. The codes are now set with alter on their sources and the benches skip the Newton attempt (noopiter). Every figure at the four nominal corners and of two ss_cold mismatch samples came out unchanged (signoff sim, fine line extracted), and a run takes 12 to 18 % less CPU. The delays are limited by the time step: at tt a 5 ps step moves every delay by about -0.6 ps but the fine step by 0.1 %, and a 20 ps step moves the delays by 1.7 to 2.9 ps, so the 10 ps step stays.
 
 A stop on time moves the edge it lands in
-  ``stop when time > T`` makes T a breakpoint, and the steps after it restart short and at first order. Put at 9.2 ns in the boundary bench, inside a measured edge, it moved every falling delay by 0.05 ps at tt. The boundary bench now counts edges with stops on node voltages, which add no breakpoint, and stops on time only where the circuit rests or after the last measured crossing.
+  ``stop when time > T`` makes T a breakpoint, and the steps after it restart short and at first order. Put at 9.2 ns in the boundary bench, inside a measured edge, it moved every falling delay by 0.05 ps at tt (ngspice run of the boundary deck, fine line extracted). The boundary bench now counts edges with stops on node voltages, which add no breakpoint, and stops on time only where the circuit rests or after the last measured crossing.
 
 Pause and resume are not exact
-  A pause and resume change node voltages by about 1e-12 V, which grows to microvolts over the following steps. Eight pauses on the pad moved the settled delays of code 56 at ss_cold by 0.011 ps in the pin bench. The pin bench now pauses once, after its last measured crossing, and the boundary bench only while the circuit rests before an input edge (at most 0.002 ps).
+  A pause and resume change node voltages by about 1e-12 V, which grows to microvolts over the following steps. Eight pauses on the pad moved the settled delays of code 56 at ss_cold by 0.011 ps in the pin bench (signoff sim, fine line extracted). The pin bench now pauses once, after its last measured crossing, and the boundary bench only while the circuit rests before an input edge (at most 0.002 ps).
 
 Step limit of the pin bench
-  A 40 ps largest step in place of 20 ps moved the pad delay at tt by 20 ps, so the step limit and not the error control sets the accuracy there. The 20 ps limit stays through every edge, and the step may grow only after the last pad edge, as in the boundary, ring and idle benches while their circuit rests.
+  A 40 ps largest step in place of 20 ps moved the pad delay at tt by 20 ps (ngspice run of the pin deck at code 0), so the step limit and not the error control sets the accuracy there. The 20 ps limit stays through every edge, and the step may grow only after the last pad edge, as in the boundary, ring and idle benches while their circuit rests.
 
 Ring start after long steps
-  Long steps leave the line nodes ringing by a few microvolts, and the run needs about 2 ns of 10 ps steps to come back to the all-fine solution. Resuming the fine steps 0.8 ns before ring enable moved the ring's start by 0.09 ps at tt. The ring bench now resumes them 6.3 ns before ring enable, and every figure then agrees with the all-10-ps run within 2e-4 ps at the four corners, at about 30 % less CPU. The idle bench ends its fine steps 2.5 periods after a burst and resumes them 1.5 periods before the next, half a period beyond the window in which its step is checked, with no figure moving by more than 1e-7 ps.
+  Long steps leave the line nodes ringing by a few microvolts, and the run needs about 2 ns of 10 ps steps to come back to the all-fine solution. Resuming the fine steps 0.8 ns before ring enable moved the ring's start by 0.09 ps at tt (ngspice runs of the ring deck, fine line extracted). The ring bench now resumes them 6.3 ns before ring enable, and every figure then agrees with the all-10-ps run within 2e-4 ps at the four corners (signoff sim), at about 30 % less CPU. The idle bench ends its fine steps 2.5 periods after a burst and resumes them 1.5 periods before the next, half a period beyond the window in which its step is checked, with no figure moving by more than 1e-7 ps.

@@ -241,7 +241,7 @@ The bench writes code 21 in normal mode, toggles the pin, starts a self-test and
    * - failures
      - failed checks (row cosim_sequence, 0): the reset falls inside a count, the second self-test ends without a flag or restart, ring_en falls within 1 ns of the reset and of the last count's end, the ring's last edge comes before the code and pin_en move, park_b rises at least a cycle after pin_en, the code reads 21 before the first self-test, 0 after the reset and 21 after the exit, and every pin edge in normal mode reaches the pad
 
-A signoff sim run of the bench at the four corners (fine line extracted, every other block from its schematic) gave:
+A signoff sim run of the bench at the four corners (fine line extracted, every other block from its schematic) gave the figures below, and the clean-clone CI run of commit dec49c4 gave the same rows:
 
 .. list-table::
    :header-rows: 1
