@@ -47,11 +47,11 @@ model: layout
 	@cat build/signoff/anchron.sim.model/spec/model/$(CORNER)/anchron_params.txt
 
 # one bench at one corner while designing: make sim BENCH=pin CORNER=ss_hot
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the idle bench with a 5 us idle at tt, outside CI
-idle-long:
+idle-long: layout
 	signoff sim $(CONFIG) idle --corner tt --at idle=5u --out build/signoff/idle-long
 
 # the self-test logic: synthesis, its Icarus bench around the model and the reset test
@@ -63,7 +63,7 @@ flow:
 	$(PYTHON) -m anchron.flow
 
 # block benches of each group at one corner
-blocks:
+blocks: layout
 	for group in front fine output; do \
 	  for bench in $$($(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' benches/blocks/$$group.toml); do \
 	    signoff sim benches/blocks/$$group.toml $$bench --corner $(CORNER) || exit 1; \

@@ -63,6 +63,51 @@ def fine_dnl(delays):
     return [(delays[code + 1] - delays[code]) / lsb - 1 for code in range(7)]
 
 
+def edge_dnl(figures, edge, lsb):
+    """DNL of the seven fine steps of one edge alone, against the mean LSB, in LSB."""
+    if lsb == 0:
+        raise MeasureError("the fine step is zero, so there is no LSB")
+    delays = edge_delays(figures, edge, range(8))
+    return [(delays[code + 1] - delays[code]) / lsb - 1 for code in range(7)]
+
+
+def edge_delays(figures, edge, codes):
+    """Delays of one edge ("rise" or "fall") of each code, in ps."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"no edge {edge!r}")
+    code_delays(figures, codes)
+    return {code: figures[f"{edge}_{code}_ps"] for code in codes}
+
+
+def boundary_codes(figures):
+    """Coarse boundaries (8k) whose codes 8k - 1 and 8k both have delays."""
+    codes = {int(match.group(1)) for name in figures
+             for match in [re.fullmatch(r"(?:rise|fall)_(\d+)_ps", name)] if match}
+    return [code for code in range(8, 64, 8) if {code - 1, code} <= codes]
+
+
+def boundary_edge_steps(figures, lsb, tops):
+    """Steps across the boundaries in tops, each as {"mean", "rise", "fall"}, in LSB.
+
+    Every edge is judged against the mean LSB, so a single-edge step of 1
+    means one mean fine step.
+    """
+    if lsb == 0:
+        raise MeasureError("the fine step is zero, so there is no LSB")
+    if not tops:
+        raise MeasureError("no coarse boundary to judge")
+    codes = sorted({code for top in tops for code in (top - 1, top)})
+    means = code_delays(figures, codes)
+    steps = {}
+    for top in tops:
+        step = {"mean": (means[top] - means[top - 1]) / lsb}
+        for edge in ("rise", "fall"):
+            delays = edge_delays(figures, edge, (top - 1, top))
+            step[edge] = (delays[top] - delays[top - 1]) / lsb
+        steps[top] = step
+    return steps
+
+
 def boundary_steps(delays):
     """Steps across the seven coarse boundaries (8k - 1 to 8k), in LSB."""
     lsb = fine_step(delays)

@@ -40,10 +40,17 @@ def need(figures, name):
 
 
 def fine(folder):
-    delays = fig.code_delays(log_figures(folder), range(8))
+    figures = log_figures(folder)
+    delays = fig.code_delays(figures, range(8))
     step = fig.fine_step(delays)
-    return {"step_ps": step,
-            "dnl_lsb": max(abs(d) for d in fig.fine_dnl(delays))}
+    result = {"step_ps": step,
+              "dnl_lsb": max(abs(d) for d in fig.fine_dnl(delays))}
+    for edge in ("rise", "fall"):
+        edges = fig.edge_delays(figures, edge, (0, 7))
+        result[f"step_{edge}_ps"] = (edges[7] - edges[0]) / 7
+        result[f"dnl_{edge}_lsb"] = max(abs(d) for d in fig.edge_dnl(figures, edge, step))
+    result["dnl_edge_lsb"] = max(result["dnl_rise_lsb"], result["dnl_fall_lsb"])
+    return result
 
 
 def boundary(folder):
@@ -56,6 +63,26 @@ def boundary(folder):
     for tap in ("t0", "t1"):
         lags = [need(figures, f"lag_{tap}_{edge}_ps") for edge in ("rise", "fall")]
         result[f"lag_{tap}_lsb"] = max(abs(lag) for lag in lags) / lsb
+    return result
+
+
+def boundary_mc(folder):
+    """Boundary steps of one mismatch sample, mean and single edges, in its own LSB."""
+    figures = log_figures(folder)
+    lsb = fig.fine_step(fig.code_delays(figures, (0, 7)))
+    tops = fig.boundary_codes(figures)
+    if 8 not in tops or len(tops) < 2:
+        raise MeasureError(f"boundaries {tops}: the 7 to 8 step and one more are needed")
+    steps = fig.boundary_edge_steps(figures, lsb, tops)
+    result = {"lsb_ps": lsb}
+    for top, step in steps.items():
+        for kind, value in step.items():
+            result[f"step_{top}_{kind}_lsb"] = value
+    means = [step["mean"] for step in steps.values()]
+    result["step_min_lsb"] = min(means)
+    result["step_max_lsb"] = max(means)
+    result["edge_step_min_lsb"] = min(step[edge] for step in steps.values()
+                                      for edge in ("rise", "fall"))
     return result
 
 
@@ -189,7 +216,7 @@ def idle(folder):
     return result
 
 
-BENCHES = {"fine": fine, "boundary": boundary, "pin": pin, "ring": ring, "idle": idle}
+BENCHES = {"fine": fine, "boundary": boundary, "boundary_mc": boundary_mc, "pin": pin, "ring": ring, "idle": idle}
 
 
 def main(argv):

@@ -7,8 +7,9 @@ XMNT a_out vdd in vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 XMPT a_out vss in vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 
 * chain B: inverter
-* sized down until its delay equals the gate's at the slow corners; at 2.8/1.6 um chain B
-* led chain A by 2 to 3 ps at ss
-XMP b_out in vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
-XMN b_out in vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2
+* sized so that the steps into chain A and chain B taps come out equal: at 2.0/1.1 um
+* the 7 to 8 step exceeded the 15 to 16 step by 0.7 LSB at tt, at 2.6/1.45 um it fell
+* 0.84 LSB short
+XMP b_out in vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=2
+XMN b_out in vss vss sg13_lv_nmos w=1.25u l=0.13u ng=2
 .ends anchron_splitter

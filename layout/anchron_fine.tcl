@@ -3,17 +3,17 @@
 
 # device sizes: W (um, all fingers), L (um), fingers; they follow the cells' schematics
 array set size {
-  fast.pe {24.0 0.15 10}
+  fast.pe {33.0 0.15 10}
   fast.ne {18.0 0.15 10}
   fast.pk {0.15 0.5 1}
   fast.nk {0.15 0.5 1}
-  fast.pi {4.0 0.15 10}
+  fast.pi {5.5 0.15 10}
   fast.ni {3.0 0.15 10}
-  slow.pe {21.6 0.15 9}
+  slow.pe {29.7 0.15 9}
   slow.ne {16.2 0.15 9}
   slow.pk {0.15 0.5 1}
   slow.nk {0.15 0.5 1}
-  slow.pi {3.6 0.15 9}
+  slow.pi {4.95 0.15 9}
   slow.ni {2.7 0.15 9}
   XD0P1 {1.2 0.13 1}   XD0P2 {1.2 0.13 1}   XD0P3 {1.2 0.13 1}
   XD0N1 {0.42 0.13 1}  XD0N2 {0.42 0.13 1}  XD0N3 {0.42 0.13 1}

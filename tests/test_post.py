@@ -107,3 +107,84 @@ def test_boundary_needs_its_lags(tmp_path, capsys):
     assert printed["lsb_ps"] == pytest.approx(6.25)
     assert printed["step_min_lsb"] == pytest.approx(1.0)
     assert printed["lag_t0_lsb"] == pytest.approx(0.4)
+
+
+def write_delays(folder, rise, fall):
+    lines = [f"rise_{code}_ps = {value}" for code, value in rise.items()]
+    lines += [f"fall_{code}_ps = {value}" for code, value in fall.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def fine_delays(steps, start=100.0):
+    delays = {0: start}
+    for code, step in enumerate(steps, 1):
+        delays[code] = delays[code - 1] + step
+    return delays
+
+
+ALTERNATING = [9, 3, 9, 3, 9, 3, 6]
+MILD = [4.8, 7.2, 4.8, 7.2, 4.8, 7.2, 6]
+
+
+@pytest.mark.parametrize("rise_steps, fall_steps, worst", [
+    (ALTERNATING, MILD, "rise"), (MILD, ALTERNATING, "fall")])
+def test_fine_single_edge_dnl(tmp_path, capsys, rise_steps, fall_steps, worst):
+    write_delays(tmp_path, fine_delays(rise_steps), fine_delays(fall_steps, 96.0))
+    assert post.main(["post", "fine", str(tmp_path)]) == 0
+    printed = post.fig.read_figures(capsys.readouterr().out)
+    mild = "fall" if worst == "rise" else "rise"
+    assert printed["step_ps"] == pytest.approx(6.0)
+    assert printed["dnl_lsb"] == pytest.approx(0.15)
+    assert printed[f"dnl_{worst}_lsb"] == pytest.approx(0.5)
+    assert printed[f"dnl_{mild}_lsb"] == pytest.approx(0.2)
+    assert printed["dnl_edge_lsb"] == pytest.approx(0.5)
+    assert printed["step_rise_ps"] == pytest.approx(6.0)
+
+
+def boundary_sample(first, second):
+    """Delays at codes 0, 7, 8, 15 and 16 with a 6 ps LSB and the given
+    (rise, fall) steps in ps across the 7 to 8 and 15 to 16 boundaries."""
+    rise = {0: 100.0, 7: 142.0}
+    fall = {0: 98.0, 7: 140.0}
+    for delays, index in ((rise, 0), (fall, 1)):
+        delays[8] = delays[7] + first[index]
+        delays[15] = delays[8] + 42.0
+        delays[16] = delays[15] + second[index]
+    return rise, fall
+
+
+@pytest.mark.parametrize("first, second, low, high", [
+    ((9.0, 3.0), (-1.2, 4.8), 16, 8), ((-1.2, 4.8), (9.0, 3.0), 8, 16)])
+def test_boundary_mc_known_answer(tmp_path, capsys, first, second, low, high):
+    write_delays(tmp_path, *boundary_sample(first, second))
+    assert post.main(["post", "boundary_mc", str(tmp_path)]) == 0
+    printed = post.fig.read_figures(capsys.readouterr().out)
+    assert printed["lsb_ps"] == pytest.approx(6.0)
+    assert printed["step_min_lsb"] == pytest.approx(0.3)
+    assert printed["step_max_lsb"] == pytest.approx(1.0)
+    assert printed["edge_step_min_lsb"] == pytest.approx(-0.2)
+    assert printed[f"step_{low}_rise_lsb"] == pytest.approx(-0.2)
+    assert printed[f"step_{high}_rise_lsb"] == pytest.approx(1.5)
+    assert printed[f"step_{high}_fall_lsb"] == pytest.approx(0.5)
+
+
+def test_boundary_mc_needs_two_boundaries(tmp_path):
+    rise, fall = boundary_sample((9.0, 3.0), (-1.2, 4.8))
+    del rise[16], fall[16]
+    write_delays(tmp_path, rise, fall)
+    assert post.main(["post", "boundary_mc", str(tmp_path)]) == 1
+
+
+def test_boundary_mc_garbled_delay_fails(tmp_path):
+    rise, fall = boundary_sample((9.0, 3.0), (-1.2, 4.8))
+    fall[15] = "nan"
+    write_delays(tmp_path, rise, fall)
+    assert post.main(["post", "boundary_mc", str(tmp_path)]) == 1
+
+
+def test_fine_missing_edge_fails(tmp_path):
+    rise = fine_delays(ALTERNATING)
+    fall = fine_delays(MILD)
+    del fall[3]
+    write_delays(tmp_path, rise, fall)
+    assert post.main(["post", "fine", str(tmp_path)]) == 1

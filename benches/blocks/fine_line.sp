@@ -8,11 +8,11 @@ Vf2 f2 0 {fb2*vdd}
 Vsrc src 0 pulse(0 {vdd} 100p 50p 50p 1.3n 4n)
 Rs src in 50
 
-* drivers: coarse-like stages, each node with a disabled slow cell
+* drivers: coarse stages, each node with a disabled dummy cell
 Xd1 in d1 vdd 0 vdd 0 anchron_cell_fast
-Xd1s in d1 0 vdd vdd 0 anchron_cell_slow
+Xd1s in d1 0 vdd vdd 0 anchron_cell_dummy
 Xd2 d1 t0 vdd 0 vdd 0 anchron_cell_fast
-Xd2s d1 t0 0 vdd vdd 0 anchron_cell_slow
+Xd2s d1 t0 0 vdd vdd 0 anchron_cell_dummy
 
 * tap mux, tap 0 selected
 Xmux t0 0 0 0 0 0 0 0 0 0 0 fin vdd 0 anchron_tapmux
