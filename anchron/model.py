@@ -24,6 +24,11 @@ PIN_EDGE_NS = 0.05
 # the run goes on this long after the last pin edge, past the slowest corner's latency
 TAIL_NS = 6.0
 
+# Largest time step of the pin-mode run and of the sweep. Both must use the same step,
+# because the sweep holds the fitted model against its absolute delays, and a 20 ps step
+# put the whole path 6 to 8 ps late at tt against 10 ps.
+STEP_PS = 10
+
 # Codes of the measured periods of the pin-mode run, after one warm-up period at the first.
 # Every tap is selected once. Fine code 0 gives the fast stages, 7 the slow ones, and 4 what a
 # slow stage costs the fast stage after it. The fine line's enables settle slowly after a fine
@@ -78,7 +83,7 @@ Vpark_b park_b 0 {{vdd}}
 .control
 echo "vdd_v = $&vdd_cs"
 echo "vddio_v = $&vddio_cs"
-tran 20p {stop}n
+tran {step}p {stop}n
 wrdata taps.txt {saved}
 .endc
 .end
@@ -162,7 +167,7 @@ def tap_deck(header, netlist):
     return TAP_DECK.format(
         header=HEADER.format(header=header, netlist=netlist, top=TOP), pin=pin,
         codes=code_sources(SCHEDULE, PIN_PERIOD_NS, CODE_LEAD_NS),
-        saved=saved, stop=f"{last + TAIL_NS:.3f}")
+        saved=saved, step=STEP_PS, stop=f"{last + TAIL_NS:.3f}")
 
 
 def ring_deck(header, netlist, period_0, period_7):
@@ -467,12 +472,18 @@ def model_error(model, transistors):
 
 # block runs
 
+def child_cpu_s():
+    """User and system seconds of every child process that has ended so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_decks(folder, decks, processes):
     """Run the decks with at most processes ngspice runs at once; returns the CPU seconds."""
     pending = list(decks)
     running = []
     failed = []
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_s()
     while pending or running:
         while pending and len(running) < processes:
             name, text = pending.pop(0)
@@ -486,10 +497,10 @@ def run_decks(folder, decks, processes):
         if process.wait() != 0:
             failed.append(name)
         log.close()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    after = child_cpu_s()
     if failed:
         raise MeasureError(f"ngspice failed in {', '.join(failed)}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return after - before
 
 
 def log_figures(folder, name):

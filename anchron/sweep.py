@@ -3,12 +3,13 @@
 A command bench of signoff. Each code gets two periods of the pin, and the
 second rising and falling edges are measured, because the first ones still
 carry the operating point's charge on the disabled cells' inner nodes. The
-codes are split over a few ngspice processes of one thread each, all on the
-corner's header and netlist, and the delays land in sweep.csv in the run
-folder. ANCHRON_PROCESSES caps the ngspice processes at once.
+codes go in decks of a few codes to a pool of ngspice processes of one thread
+each, all on the corner's header and netlist, and the delays land in
+sweep.csv in the run folder. ANCHRON_PROCESSES caps the ngspice processes at
+once.
 
-Beside the codes, the model's block runs and fit are made at the same
-corner, and the model is held against every code and edge.
+The same pool makes the model's block runs and fit at the same corner, and
+the model is held against every code and edge.
 """
 
 import os
@@ -22,8 +23,8 @@ from anchron import model
 from anchron.waves import MeasureError
 
 CODES = range(64)
-# ngspice processes at once: one for the model's block runs, the rest for the codes
 PROCESSES = 5
+CODES_PER_DECK = 4
 
 DECK = """Anchron sweep, codes {first} to {last}
 .include {header}
@@ -64,7 +65,7 @@ Cpad pad 0 5p
 foreach code {codes}
   alterparam code = $code
   reset
-  tran 20p {stop}n
+  tran {step}p {stop}n
   meas tran rise_{{$code}} trig v(in) val=$&vmid rise=2 targ v(pad) val=$&vpad rise=2
   meas tran fall_{{$code}} trig v(in) val=$&vmid fall=2 targ v(pad) val=$&vpad fall=2
   let rise_ps = rise_{{$code}} * 1e12
@@ -77,10 +78,18 @@ end
 """
 
 
-def chunks(codes, count):
+def chunks(codes, size):
     codes = list(codes)
-    size = -(-len(codes) // count)
     return [codes[index:index + size] for index in range(0, len(codes), size)]
+
+
+def sweep_deck(codes, header, netlist, top):
+    """The deck of one process, over its codes in order."""
+    return DECK.format(
+        first=codes[0], last=codes[-1], header=header, netlist=netlist, top=top,
+        codes=" ".join(str(code) for code in codes), start=model.PIN_START_NS,
+        high=model.PIN_HIGH_NS, period=model.PIN_PERIOD_NS, stop=2 * model.PIN_PERIOD_NS,
+        step=model.STEP_PS)
 
 
 def main():
@@ -90,25 +99,26 @@ def main():
               file=sys.stderr)
         return 2
     header, netlist, folder = inputs
-    processes = max(int(os.environ.get("ANCHRON_PROCESSES", PROCESSES)) - 1, 1)
+    started = model.child_cpu_s()
+    processes = max(int(os.environ.get("ANCHRON_PROCESSES", PROCESSES)), 1)
     top = Path("cells/anchron.spice").resolve()
 
     # the pad must reach 90 % of vddio in each half period, so the period is
     # set from the slow corners' latency
-    decks = []
-    for part in chunks(CODES, processes):
-        decks.append((f"sweep_{part[0]:02d}", DECK.format(
-            first=part[0], last=part[-1], header=header, netlist=netlist,
-            top=top, codes=" ".join(str(code) for code in part),
-            start=model.PIN_START_NS, high=model.PIN_HIGH_NS,
-            period=model.PIN_PERIOD_NS, stop=2 * model.PIN_PERIOD_NS)))
+    decks = [(f"sweep_{part[0]:02d}", sweep_deck(part, header, netlist, top))
+             for part in chunks(CODES, CODES_PER_DECK)]
 
-    # the model's block runs take one more process beside the codes
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # The block runs go first, and the small code decks fill every process once the fit
+    # is done. Each job runs one ngspice at a time, so the pool caps the processes.
+    with ThreadPoolExecutor(max_workers=processes) as pool:
         fitting = pool.submit(model.fit_corner, folder, header, netlist)
+        runs = [pool.submit(model.run_decks, folder, [deck], 1) for deck in decks]
         try:
-            model.run_decks(folder, decks, processes)
+            for run in runs:
+                run.result()
         except MeasureError as error:
+            for run in runs:
+                run.cancel()
             print(f"anchron.sweep: {error}", file=sys.stderr)
             return 1
         try:
@@ -142,6 +152,7 @@ def main():
     print(f"model_error_ps = {error * lsb:.6g}")
     print(f"model_error_code = {worst_code}")
     print(f"model_fit_residual_ps = {report['fit_residual_ps']:.6g}")
+    print(f"cpu_s = {model.child_cpu_s() - started:.4g}")
     return 0
 
 
