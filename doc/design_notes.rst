@@ -132,3 +132,58 @@ Step limit of the pin bench
 
 Ring start after long steps
   Long steps leave the line nodes ringing by a few microvolts, and the run needs about 2 ns of 10 ps steps to come back to the all-fine solution. Resuming the fine steps 0.8 ns before ring enable moved the ring's start by 0.09 ps at tt (ngspice runs of the ring deck, fine line extracted). The ring bench now resumes them 6.3 ns before ring enable, and every figure then agrees with the all-10-ps run within 2e-4 ps at the four corners (signoff sim), at about 30 % less CPU. The idle bench ends its fine steps 2.5 periods after a burst and resumes them 1.5 periods before the next, half a period beyond the window in which its step is checked, with no figure moving by more than 1e-7 ps.
+
+Sweep time step
+  The sweep and the model's pin-mode run took a largest step of 20 ps. With it the sweep at tt gave a smallest step of 5.59 ps (code 32 to 33) and a model error of 0.334 LSB (2.30 ps on the falling edge of code 33), while that edge at fine code 1 came out 1.0 to 1.3 ps long at every other tap. We ran the worst codes of that run again from its own decks with only the step changed, each step with its own pin-mode run and fit (ngspice at tt, fine line extracted, other blocks schematic): codes 0, 1, 8, 9, 15 to 17, 25, 32, 33, 57 and 63 at 10 ps, and codes 0, 1, 9, 15, 16, 31 to 33, 47, 48 and 63 at 5 ps. The 20 ps column is from ``signoff sim signoff/anchron.toml sweep --corner tt -j 2``, and the 10 ps column from the same command at 10 ps (below), which gave exactly the figures of the separate runs at their codes.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 46 18 18 18
+
+     * - figure at tt
+       - 20 ps
+       - 10 ps
+       - 5 ps
+     * - step from code 15 to 16 (ps)
+       - 6.13
+       - 5.55
+       - 5.46
+     * - step from code 31 to 32 (ps)
+       - 6.46
+       - 5.88
+       - 5.78
+     * - step from code 32 to 33 (ps)
+       - 5.59
+       - 6.40
+       - 6.39
+     * - step from code 47 to 48 (ps)
+       - 6.63
+       - 6.18
+       - 5.99
+     * - model error, falling edge of code 33 (LSB)
+       - 0.334
+       - 0.149
+       - 0.152
+     * - model error, falling edge of code 9 (LSB)
+       - 0.182
+       - 0.201
+       - 0.190
+     * - model error, falling edge of code 1 (LSB)
+       - 0.173
+       - 0.177
+       - 0.191
+     * - mean step, (D(63) - D(0)) / 63 (ps)
+       - 6.892
+       - 6.847
+       - 6.836
+     * - delay of code 0 (ps)
+       - 2540.6
+       - 2533.1
+       - 2531.3
+     * - fit residual (ps)
+       - 0.68
+       - 0.16
+       - 0.14
+
+  From 20 to 10 ps single steps moved by up to 0.81 ps and the model error at code 33 by 0.19 LSB, so the 20 ps step, and not the circuit, made code 33 odd. At 10 and 5 ps its falling edge sits among the other fine code 1 edges. From 10 to 5 ps no step of those codes moved by more than 0.19 ps and no model error by more than 0.015 LSB. The 20 ps step also put every delay of the sweep 6.3 to 11.3 ps late, and it put the fit's latency 6 to 8 ps late, which is why the fit must run at the sweep's step.
+  The sweep and the pin-mode run now share a 10 ps step, and the ring run keeps 20 ps. The whole sweep at 10 ps (``signoff sim signoff/anchron.toml sweep --corner tt -j 2`` with ``ANCHRON_PROCESSES=2``) gives a smallest step of 5.55 ps (code 15 to 16, a coarse boundary) and a model error of 0.201 LSB (1.37 ps, falling edge of code 9). The whole run took 2855 s of CPU against 1665 s at 20 ps. The code decks now go four codes at a time to the same processes as the block runs, so no process stands idle after the fit, and the sweep's wall time in two processes (``ANCHRON_PROCESSES=2`` in both runs) stayed at 25 minutes. The model bench's block runs take 213 to 241 s of CPU against 126 to 166 s, and its INL moved from 0.59 to 0.28 LSB at ff_cold and from 0.18 to 0.22 LSB at tt (``signoff sim signoff/anchron.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at both steps).

@@ -86,6 +86,8 @@ The pin-mode run feeds the sweep's pin (3.5 ns high, 7.2 ns period, 50 ohm) for 
 
 The fine line's decoder drives the enable pairs of ten- and nine-finger cells from gates near minimum size, so the enables move for a few nanoseconds after a fine code change. The first edge through the line 1.7 ns after a change came out 5 to 8 ps early at tt, and the edge after it was settled. The periods right after a fine code change (codes 28 and 47) therefore serve the taps only.
 
+The pin-mode run and the sweep both take a largest time step of 10 ps, because the sweep holds the model against its own delays, absolute delays included. A 20 ps step put every delay of the path 6 to 11 ps late and moved single steps by up to 0.8 ps (see the design notes, Sweep time step). The ring run keeps its 20 ps step, since its periods do not enter those delays.
+
 The ring run holds the pin off and the pad parked, sets coarse code 7 and raises ``ring_en``, with the divide-by-four on kit flip-flops loading the ring clock as in the ring bench. P0 is the first period after the start. The fine code then steps to 7 with the ring running, and P7 is the second period after that. The windows are sized from the pin-mode run's path to the line's end, so the ring run follows the pin-mode run.
 
 The ring period is interpolated linearly between fine codes 0 and 7, while the transistors' fine steps are not quite equal. In the sweep at tt, the sum of the rising and falling delays at codes 57 to 62 lies up to 1.0 ps below the straight line from code 56 to 63, which is 0.03 % of the period. The ring itself was not run at inner fine codes.
@@ -116,12 +118,12 @@ The model bench then writes ``anchron_params.txt`` and ``model_delays.csv`` in i
    * - ``model.cpu_s``
      - CPU time of the two ngspice runs
 
-The sweep prints ``sweep.model_error_lsb``: the largest difference between the model and the transistors over all 64 codes, each edge compared on its own by absolute delay, in the LSB of the sweep's own mean step, (D(63) - D(0)) / 63.
+The sweep prints ``sweep.model_error_lsb``: the largest difference between the model and the transistors over all 64 codes, each edge compared on its own by absolute delay, in the LSB of the sweep's own mean step, (D(63) - D(0)) / 63. It also prints ``sweep.cpu_s``, the CPU time of all its ngspice and Icarus runs, block runs included.
 
 Results
 -------
 
-Every figure below is from ngspice runs with the fine line extracted and every other block from its schematic. The model bench's figures come from one ``signoff sim signoff/anchron.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2``, and the model error from ``signoff sim signoff/anchron.toml sweep --corner tt``, which made its own block runs and fit.
+Every figure below is from ngspice runs with the fine line extracted and every other block from its schematic, with the pin-mode run at its 10 ps step. The model bench's figures come from one ``signoff sim signoff/anchron.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2``, and the model error from ``signoff sim signoff/anchron.toml sweep --corner tt -j 2``, which made its own block runs and fit.
 
 .. list-table::
    :header-rows: 1
@@ -133,56 +135,56 @@ Every figure below is from ngspice runs with the fine line extracted and every o
      - ss_cold
      - ff_cold
    * - INL of the model (LSB, stretch limit 1)
-     - 0.17
-     - 0.41
-     - 0.58
-     - 0.64
+     - 0.22
+     - 0.44
+     - 0.59
+     - 0.28
    * - fine step of the model (ps)
-     - 6.89
-     - 11.26
+     - 6.90
+     - 11.29
      - 11.52
-     - 4.35
+     - 4.45
    * - latency, code 0 (ps)
-     - 2538
-     - 4082
-     - 3691
-     - 1708
+     - 2533
+     - 4081
+     - 3688
+     - 1700
    * - mean coarse step (ps)
-     - 55.2
-     - 86.1
-     - 84.4
-     - 37.4
+     - 54.7
+     - 85.9
+     - 84.2
+     - 36.8
    * - largest boundary offset (ps)
-     - -0.24
-     - -0.42
-     - -0.49
-     - -0.45
+     - -0.19
+     - -0.38
+     - -0.40
+     - -0.38
    * - P0 (ns)
-     - 3.655
-     - 5.861
-     - 5.885
-     - 2.413
+     - 3.662
+     - 5.871
+     - 5.891
+     - 2.419
    * - P7 (ns)
-     - 3.750
-     - 6.018
-     - 6.046
-     - 2.473
+     - 3.758
+     - 6.027
+     - 6.052
+     - 2.479
    * - ring start (ns)
      - 0.173
-     - 0.272
+     - 0.271
      - 0.272
      - 0.122
    * - fit residual (ps)
-     - 0.68
-     - 0.40
      - 0.16
-     - 0.24
+     - 0.18
+     - 0.14
+     - 0.12
    * - CPU time of the block runs (s)
-     - 134
-     - 149
-     - 146
-     - 113
+     - 213
+     - 230
+     - 241
+     - 219
 
-In the sweep of the clean-clone CI run of commit 2205693 the model's worst error at tt is 2.3 ps, at code 33, which is 0.334 LSB of the sweep's 6.89 ps mean step (limit 0.5). The figures below in this paragraph come from an earlier sweep, before the line's output was loaded like a stage node, where the worst error was 1.2 ps, on the falling edge of code 17 (0.175 LSB). The worst rising edge is off by 0.57 ps (code 35), and the mean of both edges by 0.68 ps (0.10 LSB). The sweep's own INL, by the same definition as the model's, is 0.15 LSB. The largest errors sit at fine code 1 on the falling edge, where the model is 0.8 to 1.2 ps long at every tap. There the model takes the cost that an inner slow stage has on the stage after it. We take it that stage 0's slow edge costs stage 1 less, because stage 0 follows the tap mux's buffer rather than another slow stage (not simulated separately).
+In the sweep at tt the model's worst error is 1.37 ps, on the falling edge of code 9, which is 0.201 LSB of the sweep's 6.85 ps mean step (limit 0.5). The worst rising edge is off by 0.47 ps (code 9), and the mean of both edges by 0.92 ps (0.135 LSB). The sweep's own INL, by the same definition as the model's, is 0.18 LSB. The largest errors sit at fine code 1 on the falling edge, where the model is 1.0 to 1.4 ps long at every tap. There the model takes the cost that an inner slow stage has on the stage after it. We take it that stage 0's slow edge costs stage 1 less, because stage 0 follows the tap mux's buffer rather than another slow stage (not simulated separately).
 
 The planted fault ``tests/faults/tap_half_width.patch`` enters tap 4's input pair at one finger. On a patched copy at tt, the boundary bench gave a smallest step of -16.6 LSB and a largest of 18.8 LSB, and the model bench moved tap 4's boundary offset from -0.20 to 113.7 ps on the rising edge and from -0.07 to 125.6 ps on the falling edge, its largest boundary offset from -0.24 to 119.6 ps and its INL from 0.17 to 17.3 LSB. Every other fitted parameter moved by at most 1.1 ps.
