@@ -15,7 +15,7 @@ from anchron import figures as fig
 from anchron.waves import MeasureError, read_wrdata
 
 PIN_CODES = (0, 7, 56, 63)
-IDLE_CODES = (0, 56)
+IDLE_CODES = (0, 56, 63)
 # the LSB comes from settled edges at codes 0 and 7; code 7 has no pause
 LSB_CODE = 7
 # a measured edge loses accuracy when the step near it exceeds 20 ps

@@ -1,4 +1,4 @@
-Anchron idle bench: first pad edge after 200 ns idle low and high against settled edges, codes 0 and 56
+Anchron idle bench: first pad edge after 200 ns idle low and high against settled edges, codes 0, 56 and 63
 .include cells/anchron.spice
 
 .param code=0
@@ -85,7 +85,7 @@ let idle_ns = idle_cs * 1e9
 echo "period_ns = $&period_ns"
 echo "idle_ns = $&idle_ns"
 
-foreach code 0 56 7
+foreach code 0 56 63 7
   alterparam code = $code
   reset
   if $code = 7

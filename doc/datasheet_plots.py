@@ -290,7 +290,7 @@ def idle_plot(data, temperatures, rows, label):
         [("transistors, idle testbench", data["idle_error"])],
         temperatures, [(f"limit {limit:g} LSB", limit)],
         "First edge after 200 ns idle against a settled edge", "idle error (LSB)", label,
-        f"Transistors from spec/idle, {NETLIST}. Worst of codes 0 and 56, both edges, "
+        f"Transistors from spec/idle, {NETLIST}. Worst of codes 0, 56 and 63, both edges, "
         "after idling low and high, in the corner's LSB.")
 
 

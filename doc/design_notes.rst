@@ -187,3 +187,64 @@ Sweep time step
 
   From 20 to 10 ps single steps moved by up to 0.81 ps and the model error at code 33 by 0.19 LSB, so the 20 ps step, and not the circuit, made code 33 odd. At 10 and 5 ps its falling edge sits among the other fine code 1 edges. From 10 to 5 ps no step of those codes moved by more than 0.19 ps and no model error by more than 0.015 LSB. The 20 ps step also put every delay of the sweep 6.3 to 11.3 ps late, and it put the fit's latency 6 to 8 ps late, which is why the fit must run at the sweep's step.
   The sweep and the pin-mode run now share a 10 ps step, and the ring run keeps 20 ps. The whole sweep at 10 ps (``signoff sim signoff/anchron.toml sweep --corner tt -j 2`` with ``ANCHRON_PROCESSES=2``) gives a smallest step of 5.55 ps (code 15 to 16, a coarse boundary) and a model error of 0.201 LSB (1.37 ps, falling edge of code 9). The whole run took 2855 s of CPU against 1665 s at 20 ps. The code decks now go four codes at a time to the same processes as the block runs, so no process stands idle after the fit, and the sweep's wall time in two processes (``ANCHRON_PROCESSES=2`` in both runs) stayed at 25 minutes. The model bench's block runs take 213 to 241 s of CPU against 126 to 166 s, and its INL moved from 0.59 to 0.28 LSB at ff_cold and from 0.18 to 0.22 LSB at tt (``signoff sim signoff/anchron.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at both steps).
+
+Boundary step under mismatch
+  The nominal boundary rows held, but mismatch did not. Ten samples at ss_cold (``signoff sim signoff/anchron.toml boundary_mc --corner ss_cold``, fine line extracted, coarse line and tap mux schematic, before the changes below) put the 7 to 8 step, mean of both edges, at -0.87 to 2.17 LSB with a sigma of 1.09 LSB. Taken edge by edge the sigma was 2.49 LSB for the pin's rising edge and 1.10 LSB for its falling edge, and four of the ten samples had a single-edge step below zero.
+
+  The step across a boundary is C - (s0 + ... + s6), where C is the tap-to-tap step (a coarse stage, the two taps' inverters and enables) and s_k the fine steps, so its variance is the sum of the parts. We isolated each part by switching the kit's mismatch off (``mm_ok = 0``) on every device outside it, in a copy of the cells, with eight samples at ss_cold each (``--schematic``, so the fine line here is its schematic), on the circuit before the changes below and on the present one. Sigma of the 7 to 8 step in ps:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 28 24 24 24
+
+     * - part with mismatch
+       - mean of edges
+       - rising pin edge
+       - falling pin edge
+     * - tap path, before
+       - 15.5
+       - 27.5
+       - 8.6
+     * - tap path, now
+       - 4.2
+       - 7.0
+       - 4.1
+     * - fine line, before and now
+       - 5.0
+       - 6.9
+       - 5.3 and 5.5
+     * - coarse line, before
+       - 2.6
+       - 3.8
+       - 3.0
+     * - coarse line, now
+       - 2.4
+       - 3.3
+       - 3.1
+
+  Together that is 16.5 ps before and 7.0 ps now for the mean of both edges, 0.66 LSB of the present 10.55 ps step at ss_cold.
+
+  The Pelgrom law for delay (the reference on Vernier converters, section 3) gives the same order. Taking the current's sensitivity as gm/Id times the threshold error, with gm/Id at full gate drive from the kit's models (3.2 /V at ss_cold, 2.0 at tt, 2.5 at ss_hot, 1.55 at ff_cold) and the kit's constants (A_VT 3.9 and 2.2 mV um, A_beta 0.5 and 0.33 % um, 2 nm on L and 4 nm on W), a tap's 0.4/0.13 um nmos has a 6.2 % current error and its 0.8/0.13 um pmos 2.9 %. The rising pin edge drives the bus low through two such nmos in series, onto a bus that is slow because eight taps' drains hang on it, which is why that edge spread most. A line cell's 3.0/0.15 um nmos and 5.5/0.15 um pmos give 2.4 and 1.6 %. The fine line's part is seven times the fine step's sigma (0.72 ps in that run, 0.99 to 1.0 ps on the extracted line), so it alone is about 0.6 LSB at ss_cold.
+
+  Three attempts followed, each measured on ten samples at ss_cold (same bench, fine line extracted).
+
+  1. Taps sized for matching: six nmos fingers and four pmos fingers of 0.4 and 0.6 um, with enables to match, the bus wire raised to 18 fF for the length of a drawn coarse line, and the coarse nodes given the wiring of a drawn node (below). The 7 to 8 step's sigma fell to 0.50 LSB (0.74 rising, 0.85 falling), with a smallest single-edge step of -1.42 LSB.
+  2. Line cells balanced for each edge (below) and the splitter retrimmed. The nominal single-edge steps now agree within 0.2 LSB, but this sample draw gave a sigma of 0.80 LSB (0.94 rising, 1.25 falling), because the fine step's own sigma came out 0.99 ps against 0.52 ps in the draw of attempt 1 (the redrawn line changes every sample's numbers). The tap path's share was unchanged.
+  3. The taps' pmos path widened to 3.6 um for rise against fall (below). Its figures are those of the sign-off run in the README.
+
+  The tap path now adds about 4 ps to the step's sigma, against 15.5 before, and the fine line's seven steps are the larger part. A boundary sigma near 0.27 LSB, which the window of 0.2 to 1.8 LSB needs at three sigma, would need the fine step's sigma near 0.3 ps, about eleven times the input-pair area of today's cells. The line's gates are most of the core power, which is at 0.59 mW of its 0.6 mW at tt, so the per-die boundary rows stay unmet untrimmed. The cure is a calibrated mode with a fine range longer than a coarse step and a per-pin trim table.
+
+Tap path sized for matching
+  With the taps' devices at four to six fingers the pad's falling edge came out 97 ps behind its rising edge at tt (pin bench, limit 80 ps), because the bus now fell much faster than it rose. A pmos path 1.5 times the nmos path (3.6/4.0 um) brought it to 46 ps at tt, 28 ps at ss_hot, 48 ps at ss_cold and 50 ps at ff_cold (signoff sim of the pin bench). Lowering the output buffer's threshold instead (1.0/0.7 um) gave 68 ps at tt and ss_hot.
+
+Line cells balanced for each edge
+  A slow cell adds a ninth of its edge's delay, and the line cell's pull-up was the slower one. At ss_cold a slow cell added 13.2 ps to a rising output and 9.6 ps to a falling one, and since stages alternate edges, each edge's fine steps alternated between those values (fine bench, 20 samples: worst single-edge DNL 1.09 LSB against 0.58 LSB for the mean). The coarse line, built from the same cell, alternated the same way, so the single-edge step at 15 to 16 was -0.03 LSB on the nominal circuit at ss_cold. Pmos fingers of 0.55 um in place of 0.4 um (input and enable alike, in both cells and in the drawn line) balance the two edges: the nominal single-edge steps are 10.59 and 10.36 ps at ss_cold, the fine step fell from 11.21 to 10.48 ps, and the worst single-edge DNL of 20 samples from 1.09 to 0.87 LSB (fine bench at ss_cold, extracted line). The layout script takes the new widths, and DRC and LVS of the fine line pass.
+
+Coarse node against fine node
+  A coarse stage must be about an eighth faster than a fine stage at code 0, because the coarse step is eight fine steps and a fine step is a ninth of a fine stage. The coarse nodes had carried 1 fF of estimated wire against the fine line's drawn 13.7 fF, so the ratio rested on that difference. The coarse nodes now carry the wire of a drawn node (0.72 fF for each finger on the node, 13.7 fF over the fine node's 19), and the ratio is set by their load cell instead: a disabled dummy cell of one finger in place of a nine-finger slow cell. With five fingers every boundary step came out near 3 LSB, with two 1.4 to 2.2 LSB and with one 0.3 to 1.7 LSB (boundary_mc bench, tt, ss_cold, ff_cold). After the changes to the taps and the line cells the boundaries sat at 1.72 to 1.78 LSB at ff_cold, so the dummy's fingers were narrowed to two thirds (0.36/0.2 um).
+
+Steps into chain A and chain B taps
+  With the balanced cells the step into a chain B tap (7 to 8) exceeded the step into a chain A tap (15 to 16) by 0.70 LSB at tt and 0.58 LSB at ss_cold, because chain B started late. The splitter's inverter at 2.6/1.45 um reversed it (0.84 LSB the other way at tt), and 2.25/1.25 um brings the two within 0.04 LSB at tt and every boundary of the full bench within 0.06 LSB of each other at tt, ss_hot and ff_cold.
+
+Fine DNL on the schematic against the extracted line
+  The specification judges the fine DNL on schematic transistors, while the sign-off configuration simulates the fine line from its extracted layout. The fine bench's 20 samples at ss_cold with ``--schematic`` (``signoff sim signoff/anchron.toml fine --corner ss_cold --schematic``, present cells) gave a worst DNL of 0.665 LSB (sample 4, one of 20 outside 0.6), a worst single-edge DNL of 1.06 LSB, a nominal step of 7.93 ps and a step sigma of 0.49 ps. The same bench on the extracted line gives a nominal step of 10.48 ps and, in the draw of attempt 2 above, a worst DNL of 0.49 LSB. Two things differ. With the layout key set, the line's schematic carries no wire at all, so its nodes are lighter by the 13.7 fF of drawn wire and its LSB is a quarter smaller, while each device's mismatch stays the same in ps. And a schematic device of ten fingers draws one sample of the kit's size-independent 2 nm on L and 4 nm on W, where the extracted line has a device for each finger whose draws average out. The schematic line is therefore not the circuit that is built, but its DNL row is missed there at ss_cold, and the pending list says so.

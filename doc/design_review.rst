@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan, and cases 12 to 17 from a review of the first-cut schematic, which simulated it outside CI at the locked and crossing corners, with another mismatch draw, idle benches and a ten-stage cell chain. Cases 18 and 19 came from a reviewer who had no part in the new line cell and tried to break it at the corners and at mode changes.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan, and cases 12 to 17 from a review of the first-cut schematic, which simulated it outside CI at the locked and crossing corners, with another mismatch draw, idle benches and a ten-stage cell chain. Cases 18 and 19 came from a reviewer who had no part in the new line cell and tried to break it at the corners and at mode changes. Cases R10 to R16 came from a review of the complete circuit with the fine line drawn, which simulated it outside CI on a copy with signoff's own mismatch draws, pseudo-random data and a raised coarse wire estimate.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +115,45 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - 21
      - The planted fault that must move a model figure cannot go into the fine line. Every bench simulates the extracted line, so a patch to its schematic moves nothing.
      - medium
-     - The fault goes into a schematic block: tap 4's input pair in the tap mux at one finger. On a patched copy at tt the boundary bench gave boundary steps of -16.6 and 18.8 LSB, and the model bench's fit moved tap 4's boundary offset from -0.24 to 119.6 ps (every other parameter by at most 1.1 ps).
+     - The fault goes into a schematic block: tap 4's input pair in the tap mux at one finger. With the earlier taps of two fingers, on a patched copy at tt the boundary bench gave boundary steps of -16.6 and 18.8 LSB, and the model bench's fit moved tap 4's boundary offset from -0.24 to 119.6 ps (every other parameter by at most 1.1 ps).
      - fault tap_half_width, aimed at boundary_step_max
    * - 22
      - A reset during self-test that restores the code and pins at once can cut an edge in flight in the coarse line, which can leave three edges in the loop.
      - medium
      - On reset ring_en falls at once, the code and pin_en follow two ref_clk cycles later, and park_b two cycles after that. The code, pin_en and park_b freeze from the moment the asynchronous reset arrives until the sequence reacts.
      - logic bench, a reset in every state of the sequence with the order of ring_en, code, pin_en and park_b checked; the planted fault logic_park_before_pin
+   * - R10
+     - The boundary rows rested on the coarse line's wire estimate, 0.6 fF a node against the drawn fine node's 13.7 fF. With 3 fF a coarse node the largest boundary step at ff_cold went from 1.64 to 2.20 LSB.
+     - high
+     - The coarse nodes carry the wire of a drawn node (0.72 fF a finger, 7.9 fF), and the coarse-to-fine ratio is set by a one-finger dummy load cell in place of the nine-finger slow cell, so the coarse node is lighter by design. Drawing and extracting the coarse line and tap mux is still to come.
+     - boundary bench at the four corners; the drawn coarse line in the pending list
+   * - R11
+     - The coarse boundary was not monotonic on many dies. Ten samples at ss_cold put the 7 to 8 step, mean of both edges, at -0.87 to 2.17 LSB (sigma 1.09), and -2.4 to 6.2 LSB for single edges. Most of it was the tap path: 0.4/0.13 um nmos in series onto a slow bus.
+     - high
+     - A mismatch budget by part with isolation runs, taps sized for matching (sigma of the 7 to 8 step 0.50 LSB in the next draw), and rows on every sample. The fine line's seven steps are now the larger part, and a boundary sigma near 0.27 LSB would need about eleven times the line's input-pair area, beyond the core power row. The per-die rows stay unmet untrimmed, and the cure is a calibrated mode.
+     - boundary_mc bench, ten samples at the four corners (rows boundary_sampled_min, boundary_sampled_max, boundary_sampled_edge)
+   * - R12
+     - The fine step exceeded 12 ps on 6 of 20 samples at ss_cold and 2 of 20 at ss_hot, while the locked row judged only the nominal 11.21 ps.
+     - high
+     - A row on every sample. The balanced line cells lower the nominal step at ss_cold to 10.48 ps (extracted line). Its sigma of about 1 ps still puts the largest of 20 samples over 12 ps.
+     - fine bench, 20 samples at the four corners (row fine_step_sampled)
+   * - R13
+     - The DNL row averages the two edges, but each pad edge is delayed on its own. The worst single-edge DNL of the same samples was 0.84 to 1.09 LSB, because a slow cell added 13.2 ps to a rising output and 9.6 ps to a falling one at ss_cold.
+     - high
+     - Line cells with 0.55 um pmos fingers, so both edges get the same extra delay (nominal single-edge steps 10.59 and 10.36 ps at ss_cold), and a row on the worst single-edge DNL of every sample.
+     - fine bench, 20 samples at the four corners (row fine_dnl_edge)
+   * - R14
+     - The first edge 1.7 ns after a fine code change came out 5 to 8 ps early at tt, and no figure bounded the settling after a code change.
+     - medium
+     - SETTLE_FIX
+     - SETTLE_COVER
+   * - R15
+     - The sweep and the model's block runs used a 20 ps time step, which moved delays by as much as the model-match figure.
+     - medium
+     - Both run at 10 ps, which holds their figures within 0.19 ps and 0.015 LSB of a 5 ps run at the worst codes (smallest step 5.55 ps, model error 0.201 LSB at tt). The sweep then takes about 2850 s of CPU against 1665 s.
+     - sweep bench; the runs at 20, 10 and 5 ps in the design notes
+   * - R16
+     - Data-dependent delay grows fast below the product's shortest pulse: at 1.25 ns per bit an edge after a single bit came out 32 ps early at ss_hot.
+     - medium
+     - PATTERN_FIX
+     - ``make pattern``, outside CI

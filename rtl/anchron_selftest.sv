@@ -10,10 +10,10 @@ module anchron_selftest
   parameter int WINDOW = 8192,
   parameter int DISCARD = 64,
   parameter int REF_PERIOD_PS = 20000,
-  // Plausible ring periods. The ring bench on the extracted fine line gives 2.39 ns for the
-  // fastest P0 (ff_cold) and 6.05 ns for the slowest P7 (ss_cold). The lower bound must stay
-  // above a third of the slowest period (2.02 ns), so that a three-edge ring is caught.
-  parameter int PERIOD_MIN_PS = 2200,
+  // Plausible ring periods. The ring bench gives 2.18 ns for the fastest P0 (ff_cold) and
+  // 5.43 ns for the slowest P7 (ss_hot). The lower bound must stay above a third of the
+  // slowest period (1.81 ns), so that a three-edge ring is caught.
+  parameter int PERIOD_MIN_PS = 1950,
   parameter int PERIOD_MAX_PS = 6300,
   parameter int COUNT_BITS = 16,
   parameter int PERIOD_BITS = 20

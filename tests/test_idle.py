@@ -111,11 +111,12 @@ def write_run(folder, records, log="idle_run.log"):
         np.savetxt(folder / f"idle_{code}.txt", np.column_stack([time, pin, time, pad]))
 
 
-def standard(errors_0=None, errors_56=None, settled_0=None, settled_56=None):
-    """Records of codes 0, 56 and 7 with a 6 ps LSB and edges moved as given."""
+def standard(errors_0=None, errors_56=None, settled_0=None, settled_56=None, errors_63=None):
+    """Records of codes 0, 56, 63 and 7 with a 6 ps LSB and edges moved as given."""
     records = {}
     for code, base, moved in ((0, 2.8e-9, (errors_0 or {}) | (settled_0 or {})),
-                              (56, 3.3e-9, (errors_56 or {}) | (settled_56 or {}))):
+                              (56, 3.3e-9, (errors_56 or {}) | (settled_56 or {})),
+                              (63, 3.342e-9, errors_63 or {})):
         delays = {1: base + 20e-12, -1: base - 20e-12}
         for key, shift in moved.items():
             delays[key] = delays[key[1]] + shift
@@ -214,3 +215,10 @@ def test_idle_reversed_lsb_fails(tmp_path):
     records[7] = record({1: 2.7e-9, -1: 2.7e-9}, pauses=False)
     write_run(tmp_path, records)
     assert post.main(["post", "idle", str(tmp_path)]) == 1
+
+
+def test_idle_worst_at_fine_code_seven(tmp_path, capsys):
+    write_run(tmp_path, standard({(AFTER_LOW, 1): 1.2e-12}, errors_63={(AFTER_LOW, 1): 2.7e-12}))
+    printed = run_post(tmp_path, capsys)
+    assert printed["error_63_low_rise_ps"] == pytest.approx(2.7, abs=1e-3)
+    assert printed["error_lsb"] == pytest.approx(0.45, abs=1e-3)

@@ -9,9 +9,9 @@ module anchron_selftest_tb;
   localparam int REF_PERIOD_PS = 20000;
   localparam real T = REF_PERIOD_PS;
 
-  // ring bench with the fine line extracted: fastest P0 (ff_cold) and slowest P7 (ss_cold)
-  localparam real FASTEST_P0_NS = 2.35;
-  localparam real SLOWEST_P7_NS = 5.96;
+  // ring bench with the fine line extracted: fastest P0 (ff_cold) and slowest P7 (ss_hot)
+  localparam real FASTEST_P0_NS = 2.18;
+  localparam real SLOWEST_P7_NS = 5.43;
   localparam int SELFTEST_CYCLES = 6 * WINDOW + 8 * DISCARD + 2000;
 
   logic       ref_clk = 1'b0;
@@ -385,10 +385,10 @@ module anchron_selftest_tb;
     end_case();
 
     // DR7: ring periods of each corner from the ring bench, fine line extracted
-    dr7_case("dr7_tt", 3.59, 3.68);
-    dr7_case("dr7_ss_hot", 5.78, 5.93);
-    dr7_case("dr7_ss_cold", 5.80, 5.96);
-    dr7_case("dr7_ff_cold", 2.35, 2.41);
+    dr7_case("dr7_tt", 3.30, 3.39);
+    dr7_case("dr7_ss_hot", 5.28, 5.43);
+    dr7_case("dr7_ss_cold", 5.24, 5.39);
+    dr7_case("dr7_ff_cold", 2.18, 2.24);
 
     // periods across the plausible range
     range_case("range_fast_edge", 1.02 * minimum_ns, 1.04 * minimum_ns);
@@ -421,10 +421,10 @@ module anchron_selftest_tb;
 
     // three edges in the ring at the slowest period
     begin_case("three_edge_slowest");
-    set_ring(5.96, 5.96, 3, 1'b0);
+    set_ring(5.43, 5.43, 3, 1'b0);
     run_selftest(6'd9);
     check_failed_report(1'b0, 1'b0, 1'b1);
-    check_count("P0", count_p0, 5.96, 3);
+    check_count("P0", count_p0, 5.43, 3);
     end_case();
 
     // a restart that clears the extra edges recovers
@@ -468,16 +468,16 @@ module anchron_selftest_tb;
 
     // DR6: counter width, overflow and zero count
     begin_case("dr6_fastest");
-    set_ring(2.35, 2.41, 1, 1'b0);
+    set_ring(2.18, 2.24, 1, 1'b0);
     run_selftest(6'd9);
-    check_good_report(2.35, 2.41, 1'b0, 1'b0);
+    check_good_report(2.18, 2.24, 1'b0, 1'b0);
     end_case();
 
     begin_case("dr6_three_edge_fastest");
-    set_ring(2.35, 2.41, 3, 1'b0);
+    set_ring(2.18, 2.24, 3, 1'b0);
     run_selftest(6'd9);
     check_failed_report(1'b0, 1'b0, 1'b1);
-    check_count("P0", count_p0, 2.35, 3);
+    check_count("P0", count_p0, 2.18, 3);
     end_case();
 
     begin_case("dr6_overflow");
