@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan, and cases 12 to 17 from a review of the first-cut schematic, which simulated it outside CI at the locked and crossing corners, with another mismatch draw, idle benches and a ten-stage cell chain. Cases 18 and 19 came from a reviewer who had no part in the new line cell and tried to break it at the corners and at mode changes. Cases R10 to R16 came from a review of the complete circuit with the fine line drawn, which simulated it outside CI on a copy with signoff's own mismatch draws, pseudo-random data and a raised coarse wire estimate.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Each row gives the failing case, its severity, the fix and the run that covers it. Cases 10 and 11 came from a second reading of the plan, and cases 12 to 17 from a review of the first-cut schematic, which simulated it outside CI at the locked and crossing corners, with another mismatch draw, idle benches and a ten-stage cell chain. Cases 18 and 19 came from a reviewer who had no part in the new line cell and tried to break it at the corners and at mode changes. Cases R10 to R16 came from a review of the complete circuit with the fine line drawn, which simulated it outside CI on a copy with signoff's own mismatch draws, pseudo-random data and a raised coarse wire estimate. Cases 23 to 25 came from a reviewer who had no part in the resized taps, line cells and coarse load and tried to break them at the corners and at mode changes.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - R14
      - The first edge 1.7 ns after a fine code change came out 5 to 8 ps early at tt, and no figure bounded the settling after a code change.
      - medium
-     - SETTLE_FIX
-     - SETTLE_COVER
+     - A settle bench outside CI (``make settle``) measures the time from a code change to the first edge within 0.1 LSB and 0.05 ps of that code's settled delay, and the datasheet states it.
+     - ``make settle``, outside CI
    * - R15
      - The sweep and the model's block runs used a 20 ps time step, which moved delays by as much as the model-match figure.
      - medium
@@ -155,5 +155,20 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - R16
      - Data-dependent delay grows fast below the product's shortest pulse: at 1.25 ns per bit an edge after a single bit came out 32 ps early at ss_hot.
      - medium
-     - PATTERN_FIX
+     - A pattern bench outside CI (``make pattern``) runs a pseudo-random pattern at 2.5 ns per bit through the whole circuit at the four corners and reports each edge's delay against its preceding pulse, and the datasheet states the spread and the minimum pulse width.
      - ``make pattern``, outside CI
+   * - 23
+     - With the resized line the ring's fastest period fell to 2.18 ns (P0 at ff_cold, ring bench), below the self-test logic's plausible lower bound of 2.2 ns. A good die then counts 18,806 divided cycles in the product's window against a highest plausible count of 18,618, restarts once and sets the error flag.
+     - high
+     - The lower bound is 1.95 ns, 10 % below the fastest P0 and above a third of the slowest period (5.43 ns at ss_hot, a third 1.81 ns). The logic testbench takes its ring periods from the resized ring bench.
+     - logic bench (case plausible_range); cosim bench at ff_cold
+   * - 24
+     - An edge after a short pulse comes out early: at ss_hot and code 63, -9.5 ps after a 1.5 ns low pulse and -183 ps after a 1.0 ns one, where the pad swings to only 0.71 V of 3.0 V. The datasheet gave no minimum pulse width.
+     - medium
+     - The datasheet states the minimum pulse width at the pad, from the pattern bench.
+     - ``make pattern``, outside CI
+   * - 25
+     - The idle bench measured codes 0 and 56 only, both at fine code 0. At code 63 the disabled cells are the fast cells with their larger enable pair, and the first edge after 200 ns idle low came out 4.79 ps late at ss_hot (0.458 LSB, limit 0.5) against 0.300 LSB at codes 0 and 56.
+     - medium
+     - Code 63 is added to the idle bench. If it passes 0.5 LSB on the drawn coarse line, the fast cell's keepers are scaled with its enable pair.
+     - idle bench at the four corners
