@@ -132,3 +132,13 @@ Step limit of the pin bench
 
 Ring start after long steps
   Long steps leave the line nodes ringing by a few microvolts, and the run needs about 2 ns of 10 ps steps to come back to the all-fine solution. Resuming the fine steps 0.8 ns before ring enable moved the ring's start by 0.09 ps at tt (ngspice runs of the ring deck, fine line extracted). The ring bench now resumes them 6.3 ns before ring enable, and every figure then agrees with the all-10-ps run within 2e-4 ps at the four corners (signoff sim), at about 30 % less CPU. The idle bench ends its fine steps 2.5 periods after a burst and resumes them 1.5 periods before the next, half a period beyond the window in which its step is checked, with no figure moving by more than 1e-7 ps.
+
+Fine codes in one run
+  The fine bench runs its eight codes in one transient from one operating point, with f0..f2 stepped through the decoder while the input rests. Two effects set its schedule. First, a rise that follows a fall by 2.65 ns, as in the measured period of a run from the code's own operating point, comes out earlier than a rise after a rest: by 0.21 and 0.37 ps at codes 0 and 7 at tt, and by 0.35 and 0.65 ps at ss_cold, while the falls do not depend on the gap. An edge leaves the inner nodes of the disabled cells past the rail, and their keepers take a few ns to restore them. With 1.5/0.13 um keepers in a copy of the netlist the difference was gone. So each code gets a warm-up period and then the measured one, 4 ns apart as before.
+  Second, a code change kicks the inner node of each newly disabled fast cell past vdd through the overlap capacitance of its enable device (78 mV at ss_hot), and the keeper restores it with a time constant of about 1.4 ns at ss_hot and 0.75 ns at ss_cold. The enables themselves are within 1 mV of the rail 4 ns after a change. We measured the settling as the first edge after a code change against the first edge after a long rest at the same code. Rises were within 0.05 ps 5 ns after a one-step change at ss_cold (6 ns for 7 to 0), and at ss_hot about 7.7 ns after (0.17 ps left at 6 ns, 0.5 ps for 7 to 0). Falls settled within 2 ns. We take it that an input period resets the kicked nodes, because the measured delays after a warm-up period agree with the former bench within 0.016 ps at ss_hot when the warm-up starts 0.5 ns after the change, and within 0.006 ps at 2.5 ns. The bench sets each code 9 ns before its warm-up period, where even a first edge has settled. The wait runs at long steps and costs about 0.5 % of the run.
+  The step is 10 ps from 50 ps before the warm-up falling edge and each measured edge to that edge's fout crossing. Long steps through the warm-up rise and through the rests moved no delay by more than 0.006 ps, but through the warm-up falling edge they moved the measured rises by up to 0.16 ps (tt). The deck checks the largest step of each 10 ps window.
+  Every delay agrees with the former bench within 0.006 ps at the four corners and within 0.002 ps in the four ss_cold mismatch samples of ``signoff sim --samples 4``, the fine step within 0.0007 ps and the DNL within 0.0005 LSB (fine line extracted). A run takes 44 to 72 s of CPU against 81 to 100 s (both decks run side by side at each corner on a loaded machine), 25 to 45 % less, with 30 to 48 % fewer Newton iterations. The saving is smallest at the ss corners, where the warm-up falling edge and the measured pair, whose edges overlap in the line, still need 5 ns of 10 ps steps per code against 7.5 ns before.
+
+Short boundary bench
+  The short boundary bench (boundary_mc) measures codes 0, 7 and 8 and one boundary pair, set by its parameters low and high, on the boundary bench's circuit in one transient. It follows the fine bench's schedule, with the warm-up and measured periods 6 ns apart as in the boundary bench. A change of the coarse bits alone (8 to 16) settled completely within 2 ns at ss_hot, and the changes that also step the fine code (7 to 8, 55 to 56) left 0.25 and 0.16 ps on the first rise after 6 ns and 0.02 ps after 9 ns, so the 9 ns wait of the fine bench holds for both decoders. Its delays agree with the boundary bench within 0.002 ps at the four corners (nominal, fine line extracted), and a run takes 72 to 114 s of CPU on a loaded machine.
+  In its first version the stop for the measured fall was armed while out_n had not yet followed a warm-up fine_out edge that came 0.56 ns before the wake-up (ss_cold). The stop fired at once, the measured period ran at long steps, and the delays of codes 0, 7 and 8 came out 88 to 173 ps long. Both benches now wait for out_n before they arm that stop, and a window with a step over 10 ps ends the run with an error.
