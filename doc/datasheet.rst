@@ -175,11 +175,13 @@ The fine step stays between 4.3 and 11.2 ps over the corners (CI run), and the m
 
    Fine step against temperature, at each corner's own supplies. Filled circles are the fine testbench (CI run), in which the extracted fine line and decoder are driven through schematic stages and loaded as at the top level. Open squares are the model's fitted stage delays (CI run). The dashed lines are the specification's limits.
 
-The delay must not depend on how long in has been still. The idle testbench settles the cell at 200 MHz, holds in low for 200 ns and high for 200 ns, and compares the first pad edge after each idle with a settled edge of the same sense, at codes 0 and 56.
+Every die has its own mismatch, so the fine step, its DNL and the coarse boundaries vary from die to die. The Results give each sampled figure as the range of its samples with their mean and sigma beside it. Each pad edge is delayed on its own, so the DNL and the boundary steps are also given for the rising and the falling edge alone, each against the die's mean LSB. On the nominal circuit the two edges' fine steps agree within 3 % at ss_cold, and every coarse boundary lies within 0.06 LSB of the others at tt, ss_hot and ff_cold. Untrimmed, the fine step exceeds 12 ps on about one die in twenty at the slow corners, the single-edge DNL exceeds 0.6 LSB on about a third of the dies at ss_cold, and the coarse boundary is not monotonic on every die (Open items). The design notes give the mismatch budget by part.
+
+The delay must not depend on how long in has been still. The idle testbench settles the cell at 200 MHz, holds in low for 200 ns and high for 200 ns, and compares the first pad edge after each idle with a settled edge of the same sense, at codes 0, 56 and 63.
 
 .. figure:: datasheet_idle.png
 
-   Error of the first edge after 200 ns of idle against a settled edge, worst of codes 0 and 56 and both edges, in each corner's LSB. Transistors (idle testbench of the CI run), fine line and decoder extracted, other blocks schematic.
+   Error of the first edge after 200 ns of idle against a settled edge, worst of codes 0, 56 and 63 and both edges, in each corner's LSB. Transistors (idle testbench of the CI run), fine line and decoder extracted, other blocks schematic.
 
 Self-test
 ---------
@@ -224,7 +226,7 @@ The self-test logic sits beside the cell on sg13g2_stdcell and drives its code a
      - computes P0, P7 and the step in normal mode
      - park_b high
 
-A count that is zero, overflows or lies outside the plausible period range (2.2 to 6.3 ns) stops the ring for two cycles and starts again from S_CODE. A second bad count sets ``error`` and leaves through S_STOP without a division. In the product WINDOW is 8192 cycles of a 50 MHz ref_clk and DISCARD is 64. A reset during the test drops ring_en at once. The code (to 0) and pin_en follow two to three ref_clk cycles later, and park_b rises two cycles after them, so no edge in flight is cut. rst_n must be held low for at least five ref_clk cycles from power-up. The page Self-test logic gives the counting, the divider and the timing exceptions. The logic has also been run in Icarus inside ngspice around the whole transistor circuit at the four corners, on a 16-cycle window of a 160 MHz ref_clk with a reset during a count. Every count lay within one of the window over four periods measured in the same run, the pad stayed parked and the exit order held (the page Self-test logic gives the figures).
+A count that is zero, overflows or lies outside the plausible period range (1.95 to 6.3 ns) stops the ring for two cycles and starts again from S_CODE. A second bad count sets ``error`` and leaves through S_STOP without a division. In the product WINDOW is 8192 cycles of a 50 MHz ref_clk and DISCARD is 64. A reset during the test drops ring_en at once. The code (to 0) and pin_en follow two to three ref_clk cycles later, and park_b rises two cycles after them, so no edge in flight is cut. rst_n must be held low for at least five ref_clk cycles from power-up. The page Self-test logic gives the counting, the divider and the timing exceptions. The logic has also been run in Icarus inside ngspice around the whole transistor circuit at the four corners, on a 16-cycle window of a 160 MHz ref_clk with a reset during a count. Every count lay within one of the window over four periods measured in the same run, the pad stayed parked and the exit order held (the page Self-test logic gives the figures).
 
 .. list-table::
    :header-rows: 1
@@ -509,10 +511,10 @@ The items below are still open, and no release is cut while they are.
 Layout
 ------
 
-The fine line and its decoder are drawn by a Magic script from the PDK's device generators, with the slow and fast cells interleaved and abutted. Every other block is a schematic with estimated wire loads.
+The fine line and its decoder are drawn by a Magic script from the PDK's device generators, with the slow and fast cells interleaved and abutted. Every other block is a schematic with estimated wire loads. The coarse line's nodes carry the wire of a drawn fine node scaled by their finger count (7.9 fF), and the tap bus 18 fF for the length of a drawn coarse line.
 
 .. figure:: anchron_fine_layout.png
 
-   Fine line and decoder, 149.2 by 22.9 um, drawn by ``layout/anchron_fine.tcl`` and pictured from its GDS by ``make layout-png``. This is the layout that every run above extracts.
+   Fine line and decoder, 149.2 by 23.9 um, drawn by ``layout/anchron_fine.tcl`` and pictured from its GDS by ``make layout-png``. This is the layout that every run above extracts.
 
 The four plots above are generated by ``doc/datasheet_plots.py`` (``make datasheet-plots RUN=...``) from the spec folders of runs A and B, taken together as one run folder.

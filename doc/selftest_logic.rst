@@ -130,7 +130,7 @@ Parameters
      - 20
      - width of the reported periods and step
 
-The plausible range comes from the ring bench with the fine line extracted. In the clean-clone CI run of commit 2205693 its fastest P0 is 2.39 ns (ff_cold) and its slowest P7 6.05 ns (ss_cold), so the upper bound leaves 4.1 % above the slowest P7 and the lower bound 8 % below the fastest P0. The lower bound must stay above a third of the slowest period (2.02 ns), so that a ring with three edges, which runs three times faster, is always caught. The bounds were set from an earlier run of the same bench (2.35 and 5.96 ns), before the line's output was loaded like a stage node. In the co-simulation with the transistor ring (16 cycles of a 160 MHz ref_clk) the bounds are 4 and 11 counts, and the slowest P7 sits at 4.1 counts.
+The plausible range comes from the ring bench with the fine line extracted. With the present cells its fastest P0 is 2.18 ns (ff_cold) and its slowest P7 5.43 ns (ss_hot, ``signoff sim`` of the ring bench at each corner), so the upper bound of 6.3 ns leaves 16 % above the slowest P7 and the lower bound of 1.95 ns 10 % below the fastest P0. The lower bound must stay above a third of the slowest period (1.81 ns), so that a ring with three edges, which runs three times faster, is always caught. The lower bound was 2.2 ns until the taps and line cells were resized, which took P0 at ff_cold from 2.39 to 2.18 ns, so that a good die would have been flagged. In the co-simulation with the transistor ring (16 cycles of a 160 MHz ref_clk) the bounds are 4 and 12 counts, with the slowest P7 at 4.6 counts and the fastest P0 at 11.5.
 
 Results
 -------
@@ -205,11 +205,11 @@ Monitors in the testbench check the order of the pins on every change: ring_en r
    * - ring_stopped, ring_stops_at_fine7, dr6_zero_count
      - zero counts, no division
    * - three_edge_slowest, dr6_three_edge_fastest
-     - three edges at 5.96 and 2.35 ns: caught as implausible, the count does not wrap
+     - three edges at 5.43 and 2.18 ns: caught as implausible, the count does not wrap
    * - three_edge_cleared_by_restart, three_edge_at_fine7
      - a restart that clears the extra edges gives a good result
    * - dr6_fastest, dr6_overflow
-     - the fastest ring counts 17,430 without wrapping, and a 0.5 ns ring overflows and is flagged
+     - the fastest ring counts about 18,800 without wrapping, and a 0.5 ns ring overflows and is flagged
    * - code_change_during_selftest
      - requests are held and the last one is applied before pin_en rises
    * - reset_idle to reset_divide_step, reset_short_pulse, reset_late_in_cycle, reset_abort
@@ -313,10 +313,10 @@ Synthesis is ORFS's own, with the slang frontend. Ahead of it, a hook in the can
      - 20 ns
    * - ring_clk
      - port ring_clk
-     - 2.2 ns, against the ring's fastest period of 2.35 ns (ff_cold)
+     - 2.0 ns, against the ring's fastest period of 2.18 ns (ff_cold)
    * - ring_half
      - half_reg/Q_N, ring_clk divided by 2
-     - 4.4 ns, created once the clock tree is built
+     - 4.0 ns, created once the clock tree is built
    * - ring_quarter
      - divided_reg/Q, ring_clk divided by 4
      - 8.8 ns, clocks the Gray counter

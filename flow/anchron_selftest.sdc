@@ -3,8 +3,8 @@ set ref_period 20
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# 2.2 ns against the ring's fastest period of 2.35 ns (ff_cold)
-create_clock -name ring_clk -period 2.2 [get_ports ring_clk]
+# 2.0 ns against the ring's fastest period of 2.18 ns (ff_cold)
+create_clock -name ring_clk -period 2.0 [get_ports ring_clk]
 
 # The tree builder crashes on a generated clock at half_reg/Q_N, the flop's own output,
 # so ring_half is created once the tree is built. Until then only divided_reg's own

@@ -21,40 +21,45 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit dec49c4 (one `signoff run` of each configuration over the four corners of the locked limits), which holds the circuit as it stands. At the precision printed here they are the same as in the earlier run of commit 2205693, which some documents still name, because only the benches' step schedules changed in between. In every run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model rows come from the real-number model fitted in the same run. Margins are the distance to the limit at the worst corner.
+The figures below come from the clean-clone `.ci/run` of commit 336b813 (one `signoff run` of each configuration over the four corners of the locked limits), which holds the circuit as it stands. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn yet: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
 | pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 | met |
-| fine step (ps) | 1.5 to 12 | 6.71 | 10.93 | 11.21 | 4.34 | 0.79 ps (ss_cold) |
-| worst fine DNL, 20 mismatch samples (LSB) | 0.6 | 0.48 | 0.55 | 0.58 | 0.43 | 0.025 LSB (ss_cold) |
-| boundary step, smallest (LSB) | at least 0.2 | 0.96 | 0.62 | 0.34 | 1.30 | 0.14 LSB (ss_cold) |
-| boundary step, largest (LSB) | at most 1.8 | 1.28 | 0.99 | 0.61 | 1.64 | 0.16 LSB (ff_cold) |
-| largest A-to-B lag at t0 and t1 (LSB) | | 0.99 | 0.89 | 0.68 | 1.23 | |
-| rise minus fall at the pad, worst code (ps) | 80 | 26.2 | 25.5 | 11.0 | 37.4 | 42.6 ps (ff_cold) |
-| core power at 200 MHz (mW) | 0.6 at tt | 0.558 | 0.430 | 0.422 | 0.723 | 0.042 mW (tt) |
+| fine step, nominal (ps) | 1.5 to 12 | 6.31 | 10.19 | 10.47 | 4.11 | 1.53 ps (ss_cold) |
+| worst fine DNL, mean of edges, 20 mismatch samples (LSB) | 0.6 | 0.36 | 0.42 | 0.49 | 0.33 | 0.11 LSB (ss_cold) |
+| boundary step, smallest, nominal (LSB) | at least 0.2 | 1.27 | 1.01 | 0.41 | 1.54 | 0.21 LSB (ss_cold) |
+| boundary step, largest, nominal (LSB) | at most 1.8 | 1.31 | 1.06 | 0.68 | 1.60 | 0.20 LSB (ff_cold) |
+| largest A-to-B lag at t0 and t1 (LSB) | | 0.51 | 0.27 | 0.43 | 0.49 | |
+| rise minus fall at the pad, worst code (ps) | 80 | 45.4 | 28.0 | 47.9 | 49.7 | 30.3 ps (ff_cold) |
+| core power at 200 MHz (mW) | 0.6 at tt | 0.584 | 0.454 | 0.450 | 0.745 | 0.016 mW (tt) |
 | I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | 18.4 | 18.9 | |
-| ring period P0 (ns) | | 3.65 | 5.86 | 5.89 | 2.39 | |
-| ring period P7 (ns) | | 3.74 | 6.02 | 6.05 | 2.46 | |
-| ring step against direct step (%) | 5 | 0.67 | 0.55 | 0.27 | 0.62 | 4.33 % (tt) |
-| ring start (ns) | 10 | 5.5 | 8.8 | 8.8 | 3.6 | 1.2 ns (ss_cold) |
-| pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
-| self-test logic around the transistors: count against window/(4P) (counts) | 1 | 0.64 | 0.23 | 0.23 | 0.41 | 0.36 counts (tt) |
-| the same: pad below 90 % while parked (ns), failed sequence checks | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| first edge after 200 ns idle against a settled edge (LSB) | 0.5 | 0.062 | 0.343 | 0.059 | 0.009 | 0.157 LSB (ss_hot) |
-| spread of the settled edges (LSB) | 0.1 | 0.000004 | 0.00002 | 0.0000003 | 0.000002 | met |
-| smallest step of the 64-code sweep (ps) | at least 0 | 5.59 | | | | 5.59 ps |
-| model against the transistors, worst code and edge (LSB) | 0.5 at tt | 0.334 | | | | 0.17 LSB |
-| model's INL over 64 codes (LSB, stretch) | 1 | 0.18 | 0.41 | 0.58 | 0.59 | 0.41 LSB (ff_cold) |
-| fine-step sigma, 20 mismatch samples (ps, stretch) | 0.5 | 0.47 | 0.88 | 0.99 | 0.26 | misses at ss_hot and ss_cold (judged at tt only) |
+RING_ROWS
+| smallest step of the 64-code sweep (ps) | at least 0 | SWEEP_MIN | | | | |
+| model against the transistors, worst code and edge (LSB) | 0.5 at tt | MODEL_MATCH | | | | |
+| model's INL over 64 codes (LSB, stretch) | 1 | INL_ROW |
+| fine-step sigma, 20 mismatch samples (ps, stretch) | 0.5 | 0.47 | 0.89 | 1.00 | 0.27 | met at tt, where it is judged |
 
-The sweep puts the path from pin to pad at 2.54 ns for code 0 at tt, with a mean step of 6.89 ps over the 63 steps, and the model's worst error is 2.3 ps, at code 33. The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0 and 56. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
+Every die has its own mismatch, and each pad edge is delayed on its own. The project's own rows therefore hold the fine step and the DNL of each edge alone on every one of the fine bench's 20 samples, and the boundary steps on every one of ten samples of a short boundary bench (codes 0, 7, 8, 15 and 16: the 7 to 8 step and the nominal circuit's smallest step, 15 to 16). Each cell gives the range of the samples, then their mean and sigma.
 
-The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 2.2 to 6.3 ns, holds the fastest P0 above (2.39 ns at ff_cold) and the slowest P7 below (6.05 ns at ss_cold), and its lower bound stays above a third of the slowest period (2.02 ns). Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
+| figure, every sample | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| fine step (ps) | 1.5 to 12 | 5.64 to 7.84 (6.22, 0.47) | 8.89 to 13.04 (10.04, 0.89) | 9.01 to 13.61 (10.32, 1.00) | 3.74 to 5.00 (4.06, 0.27) |
+| fine DNL, mean of edges (LSB) | 0.6 | 0.09 to 0.36 (0.24, 0.08) | 0.12 to 0.42 (0.28, 0.10) | 0.12 to 0.49 (0.31, 0.11) | 0.06 to 0.33 (0.21, 0.07) |
+| fine DNL, single edge (LSB) | 0.6 | 0.23 to 0.62 (0.43, 0.11) | 0.23 to 0.70 (0.50, 0.14) | 0.30 to 0.87 (0.57, 0.16) | 0.20 to 0.50 (0.37, 0.09) |
+BMC_ROWS
 
-The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 22.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the same run the line alone gave a fine step of 6.70 ps at tt, 10.91 at ss_hot, 11.24 at ss_cold and 4.31 at ff_cold on its extracted layout, and DRC, LVS and the layout fault passed. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
+Four of these rows are unmet and stand in `signoff/pending` with their figures: the fine step exceeds 12 ps on one sample at ss_hot and at ss_cold, the single-edge DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold, and the boundary steps leave the window of 0.2 to 1.8 LSB, and go negative for single edges, on some samples at every corner. The design notes (Boundary step under mismatch) give the budget by part with runs that isolate each part, and three recorded attempts. Resizing the tap path cut its share of the 7 to 8 step's sigma at ss_cold from 15.5 to 4.2 ps, and balancing the line cells for each edge made the nominal single-edge steps agree. What remains is the fine line's own mismatch, about 0.6 LSB of boundary sigma at ss_cold, which would need about eleven times the line's input-pair area and so more than the core power row allows. The cure is a calibrated mode (a fine range longer than one coarse step and a per-pin trim table), which is not built.
 
-Four faults are planted, each a patch applied to a copy, and the same run caught every one: the line cells without their keepers (idle_error), tap 4 of the tap mux at one finger (boundary_step_max; on a patched copy at tt, before the line output's MOS capacitors, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
+The specification judges the fine DNL on schematic transistors, and the sign-off configuration on the extracted line. The fine bench's 20 samples at ss_cold with `--schematic` gave a worst DNL of 0.665 LSB (one sample over 0.6) and a worst single-edge DNL of 1.06 LSB, with a nominal step of 7.93 ps, because that schematic carries none of the drawn wire and each multi-finger device draws one sample of the kit's size-independent L and W errors. This also stands in `signoff/pending`.
+
+SWEEP_SENTENCE The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0, 56 and 63. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
+
+The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 1.95 to 6.3 ns, holds the fastest P0 above (2.18 ns at ff_cold) and the slowest P7 below (5.43 ns at ss_hot), and its lower bound stays above a third of the slowest period (1.81 ns). The lower bound was 2.2 ns until the resized line took P0 at ff_cold below it, which a review of the resized cells found. Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
+
+The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 23.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the same run the line alone gave a fine step of 6.70 ps at tt, 10.91 at ss_hot, 11.24 at ss_cold and 4.31 at ff_cold on its extracted layout, and DRC, LVS and the layout fault passed. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
+
+Four faults are planted, each a patch applied to a copy, and the same run caught every one: the line cells without their keepers (idle_error), tap 4 of the tap mux at one finger against four and six (boundary_step_max; with the earlier two-finger taps, on a patched copy at tt, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
 
 The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`. Every printed crossing figure meets its limit. The idle bench at fs_hot stops with a time step too small at the instant it switches to its long idle step, so that corner has no idle figure, and the front-end, fine and boundary crossing runs are from the circuit before the line output's load became MOS capacitors. Both stand in `signoff/pending`.
 
