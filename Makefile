@@ -4,7 +4,7 @@ CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check setup test signoff layout layout-png sweep model sim idle-long logic flow blocks crossings crossing-runs datasheet-plots lock clean
+.PHONY: all check setup test signoff layout layout-png sweep model sim idle-long pattern pattern-runs settle settle-runs logic flow blocks crossings crossing-runs datasheet-plots lock clean
 
 all: check
 
@@ -53,6 +53,44 @@ sim:
 # the idle bench with a 5 us idle at tt, outside CI
 idle-long:
 	signoff sim $(CONFIG) idle --corner tt --at idle=5u --out build/signoff/idle-long
+
+# PRBS7 through the whole circuit at 2.5 ns per bit, codes 36 and 0 at four corners,
+# and shorter bits at ss_hot, outside CI, with the page in doc/
+PATTERN_CONFIG := benches/pattern.toml
+PATTERN_FOLDER := build/pattern/runs
+PATTERN_CORNERS := tt ss_hot ss_cold ff_cold
+PATTERN_CODES := 36 0
+# bit times in ps, since make reads a dot as a suffix
+PATTERN_BITS := 2000p 1500p 1250p 1000p
+PATTERN_RUNS := $(foreach corner,$(PATTERN_CORNERS),$(foreach code,$(PATTERN_CODES),$(PATTERN_FOLDER)/pattern.$(corner).code_$(code).status)) \
+  $(foreach bit,$(PATTERN_BITS),$(PATTERN_FOLDER)/pattern.ss_hot.bit_$(bit).status)
+
+pattern: layout
+	rm -rf $(PATTERN_FOLDER)
+	$(MAKE) -j 2 pattern-runs
+	$(PYTHON) -m anchron.pages pattern $(PATTERN_FOLDER) --config $(PATTERN_CONFIG) --output doc/pattern.rst
+
+pattern-runs: $(PATTERN_RUNS)
+
+# code changes between 200 MHz bursts at ss_hot, outside CI, with the page in doc/;
+# each gap puts the first edge after a change at another time
+SETTLE_FOLDER := build/pattern/settle
+SETTLE_GAPS := 1000p 2000p 3000p 4000p 6000p 8000p 10000p
+SETTLE_RUNS := $(foreach gap,$(SETTLE_GAPS),$(SETTLE_FOLDER)/settle.ss_hot.gap_$(gap).status)
+
+settle: layout
+	rm -rf $(SETTLE_FOLDER)
+	$(MAKE) -j 2 settle-runs
+	$(PYTHON) -m anchron.pages settle $(SETTLE_FOLDER) --config $(PATTERN_CONFIG) --output doc/settle.rst
+
+settle-runs: $(SETTLE_RUNS)
+
+# one run of BENCH.CORNER.NAME_VALUE, with --at NAME=VALUE; a failed run is recorded, not fatal
+build/pattern/%.status:
+	@mkdir -p $(dir $@)
+	echo "signoff sim $(PATTERN_CONFIG) $(firstword $(subst ., ,$(notdir $*))) --corner $(word 2,$(subst ., ,$(notdir $*))) --at $(subst _,=,$(word 3,$(subst ., ,$(notdir $*)))) -j 1" > build/pattern/$*.command
+	/usr/bin/time -f '%U %S %e' -o build/pattern/$*.time \
+	  $$(cat build/pattern/$*.command) --out build/pattern/$* > build/pattern/$*.log 2>&1; echo $$? > $@
 
 # the self-test logic: synthesis, its Icarus bench around the model and the reset test
 logic:

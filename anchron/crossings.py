@@ -104,9 +104,10 @@ class Run:
     page is written from part of the runs.
     """
 
-    def __init__(self, folder, bench, corner):
+    def __init__(self, folder, bench, corner, label=None, case=None):
         self.bench, self.corner = bench, corner
-        base = Path(folder) / f"{bench}.{corner}"
+        # label names the run's files, case its deck's folder (CORNER_NAME_VALUE under --at)
+        base = Path(folder) / (label or f"{bench}.{corner}")
         self.status = int(read_number(base.with_name(base.name + ".status"), 1)[0])
 
         # /usr/bin/time heads its file with a note when the command failed
@@ -128,7 +129,7 @@ class Run:
         self.netlist = ", ".join(sorted(kinds)) or "unknown"
 
         self.figures = {}
-        run = base / "spec" / bench / corner
+        run = base / "spec" / bench / (case or corner)
         for name in ("run.log", "post.log"):
             if (run / name).exists():
                 self.figures.update(fig.read_figures((run / name).read_text(errors="replace")))

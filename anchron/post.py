@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from anchron import figures as fig
+from anchron import pattern as pat
 from anchron.waves import MeasureError, read_wrdata
 
 PIN_CODES = (0, 7, 56, 63)
@@ -189,7 +190,171 @@ def idle(folder):
     return result
 
 
-BENCHES = {"fine": fine, "boundary": boundary, "pin": pin, "ring": ring, "idle": idle}
+# pattern bench: a pad edge must follow its pin edge within this window
+PATTERN_WINDOW = 10e-9
+PATTERN_LSB_CODES = (0, 7)
+
+
+def settled_pair(folder, name, vdd, vddio, window):
+    """Last settled delay of each sense of a record without a pause."""
+    waves = read_wrdata(Path(folder) / name, ("pin", "pad"))
+    time, pin_wave = waves["pin"]
+    errors, served = fig.matched_edges(time, pin_wave, waves["pad"][1], vdd, vddio, window)
+    if errors:
+        raise MeasureError(f"{name}: {errors} pin edges without their pad edge")
+    return {sense: delays[-1]
+            for sense, delays in fig.last_edges(served[:-1], 1).items()}
+
+
+def pattern(folder):
+    figures = log_figures(folder)
+    vdd, vddio = need(figures, "vdd_v"), need(figures, "vddio_v")
+    bit = need(figures, "bit_ns") * 1e-9
+    pstart = need(figures, "pstart_ns") * 1e-9
+    result = {"code": need(figures, "code"), "bit_ns": bit * 1e9}
+
+    delays = {}
+    for code in PATTERN_LSB_CODES:
+        pair = settled_pair(folder, f"pattern_lsb_{code}.txt", vdd, vddio, PATTERN_WINDOW)
+        delays[code] = sum(pair.values()) / 2
+    lsb = (delays[7] - delays[0]) / 7
+    if lsb <= 0:
+        raise MeasureError(f"the fine step {lsb:.3e} s is not positive")
+    result["lsb_ps"] = lsb * 1e12
+
+    # a lost or runt pad edge is a result here, so the delays are printed only without one
+    waves = read_wrdata(Path(folder) / "pattern.txt", ("pin", "pad"))
+    time, pin_wave = waves["pin"]
+    pat.check_pin(pin_events(time, pin_wave, vdd), pstart, bit)
+    errors, served = fig.matched_edges(
+        time, pin_wave, waves["pad"][1], vdd, vddio, PATTERN_WINDOW)
+    measured = pat.check_pin(served, pstart, bit) if not errors else []
+    errors += pat.wrong_matches(measured, bit)
+    result["errors"] = errors
+    result["edges"] = pat.measured_count()
+    if errors:
+        return result
+    if len(measured) != pat.measured_count():
+        raise MeasureError(f"{len(measured)} measured edges, the pattern has {pat.measured_count()}")
+
+    worst = 0.0
+    spreads = pat.spreads(measured)
+    for sense, name in ((1, "rise"), (-1, "fall")):
+        entry = spreads[sense]
+        worst = max(worst, entry["spread"])
+        result[f"{name}_spread_ps"] = entry["spread"] * 1e12
+        result[f"{name}_spread_lsb"] = entry["spread"] / lsb
+        result[f"{name}_delay_ns"] = entry["reference"] * 1e9
+        for bits, group in entry["groups"].items():
+            result[f"{name}_after_{bits}_edges"] = group["edges"]
+            result[f"{name}_after_{bits}_offset_ps"] = group["offset"] * 1e12
+            result[f"{name}_after_{bits}_spread_ps"] = group["spread"] * 1e12
+    result["spread_ps"] = worst * 1e12
+    result["spread_lsb"] = worst / lsb
+    return result
+
+
+def pin_events(time, pin_wave, vdd):
+    return sorted([(t, 1) for t in fig.crossings(time, pin_wave, vdd / 2, 1)]
+                  + [(t, -1) for t in fig.crossings(time, pin_wave, vdd / 2, -1)])
+
+
+# settle bench: settled within 0.1 LSB, and tightly within 0.05 ps
+SETTLE_LSB = 0.1
+SETTLE_PS = 0.05e-12
+SETTLE_LSB_CODES = (0, 7)
+
+
+def settle(folder):
+    figures = log_figures(folder)
+    vdd, vddio = need(figures, "vdd_v"), need(figures, "vddio_v")
+    period = need(figures, "period_ns") * 1e-9
+    names = ("pin", "pad") + tuple(f"c{bit}" for bit in range(6))
+    waves = read_wrdata(Path(folder) / "settle.txt", names)
+    time, pin_wave = waves["pin"]
+    errors, served = fig.matched_edges(
+        time, pin_wave, waves["pad"][1], vdd, vddio, PATTERN_WINDOW)
+    if errors:
+        raise MeasureError(f"{errors} pin edges without their pad edge")
+    steps = pat.code_steps(time, [waves[f"c{bit}"][1] for bit in range(6)], vdd)
+    if not steps:
+        raise MeasureError("the code never changes")
+    groups = pat.bursts(served, 1.5 * period)
+
+    # each burst's code and whether a change came in the pause before it
+    starts = [group[0][0] for group in groups]
+    code = steps[0][1]
+    codes, changes = [], []
+    for index, begin in enumerate(starts):
+        before = [step for step in steps if (starts[index - 1] if index else 0) < step[0] < begin]
+        if len(before) > 1:
+            raise MeasureError(f"{len(before)} code changes before the burst at {begin:.4e} s")
+        if before:
+            if before[0][1] != code:
+                raise MeasureError(f"a change from code {before[0][1]} while the code is {code}")
+            if index == 0:
+                raise MeasureError("a code change before the first burst")
+            last = groups[index - 1][-1]
+            if before[0][0] < last[0] + last[2]:
+                raise MeasureError(f"the code changes at {before[0][0]:.4e} s, before the "
+                                   "last pad edge of the burst ahead of it")
+            code = before[0][2]
+        codes.append(code)
+        changes.append(before[0] if before else None)
+    if any(step[0] > starts[-1] for step in steps):
+        raise MeasureError("a code change after the last burst")
+
+    # settled delays: the last edge of each sense but the burst's last, as in the idle bench
+    settled = {}
+    for index, group in enumerate(groups):
+        if index and changes[index] is None and codes[index] not in settled:
+            pair = fig.last_edges(group[:-1], 1)
+            settled[codes[index]] = sum(delays[0] for delays in pair.values()) / 2
+    missing = [code for code in SETTLE_LSB_CODES if code not in settled]
+    if missing:
+        raise MeasureError(f"no settled burst at code {missing[0]}")
+    lsb = (settled[7] - settled[0]) / 7
+    if lsb <= 0:
+        raise MeasureError(f"the fine step {lsb:.3e} s is not positive")
+    result = {"lsb_ps": lsb * 1e12}
+
+    worst, tight = 0.0, 0.0
+    found = 0
+    for index, change in enumerate(changes):
+        if change is None:
+            continue
+        if index + 1 >= len(groups) or changes[index + 1] is not None:
+            raise MeasureError(f"no settled burst after the change at {change[0]:.4e} s")
+        pause = starts[index] - groups[index - 1][-1][0]
+        pause_settled = starts[index + 1] - groups[index][-1][0]
+        if abs(pause - pause_settled) > 1e-12:
+            raise MeasureError(f"the pauses before the bursts after the change at "
+                               f"{change[0]:.4e} s differ by {abs(pause - pause_settled):.3e} s")
+        moment, old, new = change
+        changed, reference = groups[index], groups[index + 1]
+        name = f"{old}_{new}"
+        result[f"gap_{name}_ns"] = (starts[index] - moment) * 1e9
+        loose = pat.settling(changed, reference, moment, SETTLE_LSB * lsb)
+        close = pat.settling(changed, reference, moment, SETTLE_PS)
+        for sense, edge in ((1, "rise"), (-1, "fall")):
+            pairs = [(entry, other) for entry, other in zip(changed, reference)
+                     if entry[1] == sense]
+            result[f"first_error_{name}_{edge}_ps"] = (pairs[0][0][2] - pairs[0][1][2]) * 1e12
+            for number, (entry, other) in enumerate(pairs, 1):
+                result[f"time_{name}_{edge}_{number}_ns"] = (entry[0] - moment) * 1e9
+                result[f"error_{name}_{edge}_{number}_ps"] = (entry[2] - other[2]) * 1e12
+            result[f"settle_{name}_{edge}_ns"] = loose[sense] * 1e9
+            result[f"settle_tight_{name}_{edge}_ns"] = close[sense] * 1e9
+            worst, tight = max(worst, loose[sense]), max(tight, close[sense])
+        found += 1
+    result["changes"] = found
+    result["settle_ns"] = worst * 1e9
+    result["settle_tight_ns"] = tight * 1e9
+    return result
+
+
+BENCHES = {"fine": fine, "boundary": boundary, "pin": pin, "ring": ring, "idle": idle,
+           "pattern": pattern, "settle": settle}
 
 
 def main(argv):

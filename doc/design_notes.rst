@@ -132,3 +132,12 @@ Step limit of the pin bench
 
 Ring start after long steps
   Long steps leave the line nodes ringing by a few microvolts, and the run needs about 2 ns of 10 ps steps to come back to the all-fine solution. Resuming the fine steps 0.8 ns before ring enable moved the ring's start by 0.09 ps at tt (ngspice runs of the ring deck, fine line extracted). The ring bench now resumes them 6.3 ns before ring enable, and every figure then agrees with the all-10-ps run within 2e-4 ps at the four corners (signoff sim), at about 30 % less CPU. The idle bench ends its fine steps 2.5 periods after a burst and resumes them 1.5 periods before the next, half a period beyond the window in which its step is checked, with no figure moving by more than 1e-7 ps.
+
+Pattern bench time step
+  The pattern bench measures all 64 edges of a PRBS7 period, each with another history, so its step stays at 10 ps throughout. At 5 ps the worst spread at ss_hot moved by 0.004 ps (rising) and 0.011 ps (falling) and the delays themselves by 1.1 ps (code 36, ``signoff sim`` with ``--at step=5p``, fine line extracted, other blocks schematic), so the 10 ps step stays. The LSB comes from two short runs of the same deck at codes 0 and 7, which stop after the 200 MHz periods ahead of the pattern.
+
+Parameters for ``--at``
+  ``signoff sim --at gap=...`` stopped with "the deck of bench settle never uses {gap}" while the gap was used only inside another parameter's expression. The settle bench now writes the gap into each source line. signoff also names a run's folder after the number it read, so ``--at code=36`` runs in ``tt_code_36.0``, and the page generator finds the folder by corner and parameter name.
+
+First edge after a fine code change
+  The first edge after a change of the fine code came out early at ss_hot, whichever way the code moved: 12.9 to 15.2 ps when it came 1 ns after the change, 5.4 to 7.7 ps at 2 ns and 2.4 to 3.3 ps at 3 ns, while the falling edge 2.5 ns after it was within 0.14 ps of its settled delay (settle bench, ``signoff sim``, fine line extracted, other blocks schematic, segments of 40 ns). Coarse changes alone (0 to 56) were settled at the first edge. The decoder outputs settle within 0.6 ns, but each enable line carries about 40 um of enable gate and 15 to 23 fF of wire behind its 0.84/0.42 um buffer, so s reaches 90 % of its swing 1.1 to 1.7 ns after the change and sb, which follows it, 1.9 to 2.6 ns after it. As the enable devices of the newly disabled cells turn off, their gate swing pushes each inner node whose input device is off 60 to 70 mV beyond its rail, and only the 0.15/0.5 um keeper pulls it back, with a time constant of about 1.2 ns (inner nodes probed in a copy of the run). The first edge through the line shares that charge with the stage nodes and comes out early, and it takes the charge up, so the edges after it are settled. Four times wider enable buffers (3.36/1.68 um) moved the error at 1 ns to 6.7 to 7.7 ps, and 0.15/0.13 um keepers with the old buffers to 0.6 to 4.4 ps. Both together brought the first edge at 1 ns within 0.07 ps, but the fine step at ss_hot fell from 11.18 to 9.83 ps, because a disabled cell with a stronger keeper is a stronger inverter beside the enabled one. With the wider buffers, 0.15/0.25 um keepers gave 1.25 to 1.56 ps at a step of 10.70 ps, and 0.15/0.2 um keepers 0.49 to 0.71 ps (under 0.07 LSB) at a step of 10.47 ps (runs outside the repository on copies of the extracted fine line, keepers changed in the fine line only). The last pair brings the settling to about 1 ns, at the cost of a fine step 6 % shorter and a coarse-to-fine ratio 7 % higher unless the coarse line's keepers follow. None of these moved the core power at tt in the pin bench by more than 0.0005 mW (0.5576 mW). The cells are unchanged, and the settle page gives the wait after a code change, since codes are static in normal mode.

@@ -72,6 +72,8 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 | `make crossings` | the front-end, fine-line, boundary and idle benches at the five crossing corners, outside CI, into `doc/crossings.rst` |
 | `make layout` | draws the fine line and decoder into `build/layout/anchron_fine.gds` (`make layout-png` renews the picture in `doc/`) |
 | `make idle-long` | the idle bench with a 5 µs idle at tt, outside CI |
+| `make pattern` | PRBS7 through the whole circuit at 2.5 ns per bit, codes 36 and 0 at the four corners, and shorter bits at ss_hot, outside CI, into `doc/pattern.rst` |
+| `make settle` | fine and coarse code changes between 200 MHz bursts at ss_hot, at several gaps before the first edge, outside CI, into `doc/settle.rst` |
 | `make logic` | synthesises the self-test logic, then runs its testbench and reset test in Icarus and prints the logic figures |
 | `make flow` | runs the self-test logic through the ORFS flow to routing in `build/flow` and prints its slack and route violations |
 | `make sim BENCH=cosim CORNER=tt` | the self-test logic in Icarus inside ngspice around the whole circuit at one corner |
