@@ -124,6 +124,10 @@ Operating conditions
 
 The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reaches 4.78 ns at code 63 and ss_hot (model, CI run). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
 
+After a code change the first edges settle within a few nanoseconds. With the present cells, a code change 4 ns after the last edge and an edge 4 ns later moved that edge by at most 1.19 ps (0.11 LSB, 63 to 0) at ss_cold, 0.41 ps for a fine change alone and 0.01 ps for a coarse change alone, against the first edge after the same gap without a change (review deck at ss_cold, fine line extracted, other blocks schematic). On the cells before the last resize, the first rising edge came within 0.05 ps of its settled delay 5 to 6 ns after a fine change at ss_cold and 7.7 to 9 ns at ss_hot, because the keeper of each newly disabled cell restores its inner node with a time constant of about 1.4 ns at ss_hot. Falling edges settled within 2 ns. The settle bench (``make settle``) measures this at ss_hot and has not been rerun on the present cells.
+
+The shortest pulse on in is 2.5 ns. An edge that follows a shorter pulse comes out early, because the line cells' keepers and the level shifter have not recovered. At ss_hot and code 63, the trailing edge of a 2.5 ns pulse after a 12 ns idle moved by 0.03 ps, that of a 1.5 ns pulse by -9.5 ps (low pulse, 0.91 LSB) and -5.9 ps (high pulse), and after a 1.0 ns low pulse the pad swung to only 0.71 V of 3.0 V (review deck, present cells). The pattern bench (``make pattern``) runs a pseudo-random pattern at 2.5 ns per bit at the four corners and has not been rerun on the present cells.
+
 The sign-off corners combine these ranges as below. The crossings of process and temperature (sf, fs and ff at the ends of the range) were run outside CI and are listed under Open items.
 
 .. list-table::
@@ -175,7 +179,7 @@ The fine step stays between 4.3 and 11.2 ps over the corners (CI run), and the m
 
    Fine step against temperature, at each corner's own supplies. Filled circles are the fine testbench (CI run), in which the extracted fine line and decoder are driven through schematic stages and loaded as at the top level. Open squares are the model's fitted stage delays (CI run). The dashed lines are the specification's limits.
 
-Every die has its own mismatch, so the fine step, its DNL and the coarse boundaries vary from die to die. The Results give each sampled figure as the range of its samples with their mean and sigma beside it. Each pad edge is delayed on its own, so the DNL and the boundary steps are also given for the rising and the falling edge alone, each against the die's mean LSB. On the nominal circuit the two edges' fine steps agree within 3 % at ss_cold, and every coarse boundary lies within 0.06 LSB of the others at tt, ss_hot and ff_cold. Untrimmed, the fine step exceeds 12 ps on about one die in twenty at the slow corners, the single-edge DNL exceeds 0.6 LSB on about a third of the dies at ss_cold, and the coarse boundary is not monotonic on every die (Open items). The design notes give the mismatch budget by part.
+Every die has its own mismatch, so the fine step, its DNL and the coarse boundaries vary from die to die. The Results give each sampled figure as the range of its samples with their mean and sigma beside it. Each pad edge is delayed on its own, so the DNL and the boundary steps are also given for the rising and the falling edge alone, each against the die's mean LSB. On the nominal circuit the two edges' fine steps agree within 3 % at ss_cold, and every coarse boundary lies within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold. Untrimmed, the fine step exceeds 12 ps on about one die in twenty at the slow corners, the single-edge DNL exceeds 0.6 LSB on about two dies in five at ss_cold, and the coarse boundary is not monotonic on every die (Open items). The design notes give the mismatch budget by part.
 
 The delay must not depend on how long in has been still. The idle testbench settles the cell at 200 MHz, holds in low for 200 ns and high for 200 ns, and compares the first pad edge after each idle with a settled edge of the same sense, at codes 0, 56 and 63.
 
@@ -425,19 +429,19 @@ The figures below come from the clean-clone ``.ci/run`` of commit 2205693, whose
    * - setup slack, slow and fast Liberty corners, 5 % derate
      - at least 0
      - ns
-     - 1.643
+     - 1.503
      -
      -
      -
-     - 1.643 ns
+     - 1.503 ns
    * - hold slack, same corners
      - at least 0
      - ns
-     - 0.115
+     - 0.112
      -
      -
      -
-     - 0.115 ns
+     - 0.112 ns
    * - route violations
      - 0
      -
@@ -500,13 +504,17 @@ The fine-step sigma row is judged at tt. Its figures at the other corners are th
 Open items
 ----------
 
-The stretch row for the fine step's mismatch sigma (0.5 ps) is missed at ss_hot (0.88 ps) and ss_cold (0.99 ps). It is met at tt (0.47 ps) and ff_cold (0.26 ps), in the CI run. Stretch rows gate no release.
+The stretch row for the fine step's mismatch sigma (0.5 ps) is met at tt (0.47 ps), where it is judged, and its figures at the other corners are 0.89 ps at ss_hot, 1.00 ps at ss_cold and 0.27 ps at ff_cold (CI run). Stretch rows gate no release.
 
 The items below are still open, and no release is cut while they are.
 
-- An edge that follows a short pulse comes out early, because the line cells' keepers restore a disabled cell's inner nodes within nanoseconds. After a 1 ns pulse at ss_hot it was 17 to 18 ps early (1.8 LSB) through the front end, coarse and fine lines, on the schematic of the earlier eight- and seven-finger cells. The idle testbench measures 200 ns idles only. Stronger keepers would raise the coarse-to-fine ratio, which has no room left at ff_cold.
-- The A-to-B lag of the coarse line at tap 1 reaches 1.23 LSB at ff_cold and 0.99 LSB at tt (boundary testbench of the CI run), against the design's aim of 0.2 LSB. The rising and falling lags have opposite signs and cancel in the mean, so the boundary rows hold, with the largest boundary step at 1.67 LSB (ff_cold).
-- The front-end, fine-line and boundary runs at the crossing corners are from the circuit before the line output's MOS capacitor load, so their figures may differ by about 1 %. The idle runs at the crossings are on the present circuit.
+- The fine step exceeds 12 ps on one of 20 mismatch samples at ss_hot (13.04 ps) and at ss_cold (13.61 ps).
+- The single-edge fine DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold (worst 0.87 LSB at ss_cold).
+- The coarse boundary steps leave the window of 0.2 to 1.8 LSB on some of ten mismatch samples at every corner, and single-edge steps go negative, so the delay of one edge is not monotonic on every die. The fine line's own mismatch sets most of it, and the cure is a calibrated mode with a per-pin trim table.
+- On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line, which is built, it stays at 0.49 LSB.
+- The coarse line and the tap mux are schematics with estimated wire loads, and the boundary rows must hold again once they are drawn.
+- The A-to-B lag of the coarse line at t0 and t1 reaches 0.51 LSB (tt), against the design's aim of 0.2 LSB. Every boundary step of the nominal circuit stays within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold.
+- The crossing runs, the pattern bench and the settle bench have not all been rerun on the present cells (see the crossing table and the pending list).
 
 Layout
 ------

@@ -244,7 +244,7 @@ Coarse node against fine node
   A coarse stage must be about an eighth faster than a fine stage at code 0, because the coarse step is eight fine steps and a fine step is a ninth of a fine stage. The coarse nodes had carried 1 fF of estimated wire against the fine line's drawn 13.7 fF, so the ratio rested on that difference. The coarse nodes now carry the wire of a drawn node (0.72 fF for each finger on the node, 13.7 fF over the fine node's 19), and the ratio is set by their load cell instead: a disabled dummy cell of one finger in place of a nine-finger slow cell. With five fingers every boundary step came out near 3 LSB, with two 1.4 to 2.2 LSB and with one 0.3 to 1.7 LSB (boundary_mc bench, tt, ss_cold, ff_cold). After the changes to the taps and the line cells the boundaries sat at 1.72 to 1.78 LSB at ff_cold, so the dummy's fingers were narrowed to two thirds (0.36/0.2 um).
 
 Steps into chain A and chain B taps
-  With the balanced cells the step into a chain B tap (7 to 8) exceeded the step into a chain A tap (15 to 16) by 0.70 LSB at tt and 0.58 LSB at ss_cold, because chain B started late. The splitter's inverter at 2.6/1.45 um reversed it (0.84 LSB the other way at tt), and 2.25/1.25 um brings the two within 0.04 LSB at tt and every boundary of the full bench within 0.06 LSB of each other at tt, ss_hot and ff_cold.
+  With the balanced cells the step into a chain B tap (7 to 8) exceeded the step into a chain A tap (15 to 16) by 0.70 LSB at tt and 0.58 LSB at ss_cold, because chain B started late. The splitter's inverter at 2.6/1.45 um reversed it (0.84 LSB the other way at tt), and 2.25/1.25 um brings the two within 0.04 LSB at tt (boundary_mc bench). In the CI run of the present cells every boundary of the full bench lies within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold.
 
 Fine DNL on the schematic against the extracted line
   The specification judges the fine DNL on schematic transistors, while the sign-off configuration simulates the fine line from its extracted layout. The fine bench's 20 samples at ss_cold with ``--schematic`` (``signoff sim signoff/anchron.toml fine --corner ss_cold --schematic``, present cells) gave a worst DNL of 0.665 LSB (sample 4, one of 20 outside 0.6), a worst single-edge DNL of 1.06 LSB, a nominal step of 7.93 ps and a step sigma of 0.49 ps. The same bench on the extracted line gives a nominal step of 10.48 ps and, in the draw of attempt 2 above, a worst DNL of 0.49 LSB. Two things differ. With the layout key set, the line's schematic carries no wire at all, so its nodes are lighter by the 13.7 fF of drawn wire and its LSB is a quarter smaller, while each device's mismatch stays the same in ps. And a schematic device of ten fingers draws one sample of the kit's size-independent 2 nm on L and 4 nm on W, where the extracted line has a device for each finger whose draws average out. The schematic line is therefore not the circuit that is built, but its DNL row is missed there at ss_cold, and the pending list says so.
@@ -257,3 +257,6 @@ Parameters for ``--at``
 
 First edge after a fine code change
   The first edge after a change of the fine code came out early at ss_hot, whichever way the code moved: 12.9 to 15.2 ps when it came 1 ns after the change, 5.4 to 7.7 ps at 2 ns and 2.4 to 3.3 ps at 3 ns, while the falling edge 2.5 ns after it was within 0.14 ps of its settled delay (settle bench, ``signoff sim``, fine line extracted, other blocks schematic, segments of 40 ns). Coarse changes alone (0 to 56) were settled at the first edge. The decoder outputs settle within 0.6 ns, but each enable line carries about 40 um of enable gate and 15 to 23 fF of wire behind its 0.84/0.42 um buffer, so s reaches 90 % of its swing 1.1 to 1.7 ns after the change and sb, which follows it, 1.9 to 2.6 ns after it. As the enable devices of the newly disabled cells turn off, their gate swing pushes each inner node whose input device is off 60 to 70 mV beyond its rail, and only the 0.15/0.5 um keeper pulls it back, with a time constant of about 1.2 ns (inner nodes probed in a copy of the run). The first edge through the line shares that charge with the stage nodes and comes out early, and it takes the charge up, so the edges after it are settled. Four times wider enable buffers (3.36/1.68 um) moved the error at 1 ns to 6.7 to 7.7 ps, and 0.15/0.13 um keepers with the old buffers to 0.6 to 4.4 ps. Both together brought the first edge at 1 ns within 0.07 ps, but the fine step at ss_hot fell from 11.18 to 9.83 ps, because a disabled cell with a stronger keeper is a stronger inverter beside the enabled one. With the wider buffers, 0.15/0.25 um keepers gave 1.25 to 1.56 ps at a step of 10.70 ps, and 0.15/0.2 um keepers 0.49 to 0.71 ps (under 0.07 LSB) at a step of 10.47 ps (runs outside the repository on copies of the extracted fine line, keepers changed in the fine line only). The last pair brings the settling to about 1 ns, at the cost of a fine step 6 % shorter and a coarse-to-fine ratio 7 % higher unless the coarse line's keepers follow. None of these moved the core power at tt in the pin bench by more than 0.0005 mW (0.5576 mW). The cells are unchanged, and the settle page gives the wait after a code change, since codes are static in normal mode.
+
+Ring faster than the plausible range
+  The resized taps and line cells took the ring's P0 at ff_cold from 2.39 to 2.18 ns (ring bench, signoff sim), below the self-test logic's lower bound of 2.2 ns. A good die would have counted 18,806 divided cycles in the product's window against at most 18,618, restarted once and set the error flag. The lower bound is now 1.95 ns, above a third of the slowest period (5.43 ns at ss_hot), the logic testbench takes its periods from the present ring bench, and the flow times ring_clk at 2.0 ns instead of 2.2 ns (setup slack 1.503 ns, hold 0.112 ns, ``make flow``).

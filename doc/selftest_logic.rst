@@ -349,7 +349,7 @@ The clock tree step needed two changes to the stock flow. The tree builder crash
 
 With both corners in one session, the source latency of ring_half (half_reg's clock to Q_N) is taken from the slow corner for max paths and from the fast corner for min paths, at both corners. half_reg's own toggle path, the worst setup path, is therefore timed pessimistically at the fast corner.
 
-The run of ``signoff sim signoff/anchron.toml flow`` printed a setup slack of 1.643 ns, a hold slack of 0.115 ns and 0 route violations.
+A ``make flow`` run with the ring clock at 2.0 ns printed a setup slack of 1.503 ns, a hold slack of 0.112 ns and 0 route violations. Its worst paths were read from the flow's finish report.
 
 .. list-table::
    :header-rows: 1
@@ -360,12 +360,12 @@ The run of ``signoff sim signoff/anchron.toml flow`` printed a setup slack of 1.
      - hold slack (ns)
      - worst path
    * - slow
-     - 1.643
-     - 0.218
-     - setup: half_reg's toggle in a 2.2 ns ring_clk cycle
+     - 1.503
+     - 0.187
+     - setup: half_reg's toggle in a 2.0 ns ring_clk cycle
    * - fast
-     - 1.800
-     - 0.115
+     - 1.647
+     - 0.112
      - hold: reset_seen_meta to reset_n_state
 
-In that run the routed block had 2,951 cells (323 flops) and 44,482 um² of cell area. The flow took 228 s of wall time and 384 s of CPU time on two cores, of which detailed routing took 149 s.
+The flow took 403 s of CPU time on two cores in that run. The cell count and area were not read again after the ring clock changed (2,951 cells, 323 flops and 44,482 um² with the 2.2 ns clock).

@@ -55,7 +55,7 @@ The specification judges the fine DNL on schematic transistors, and the sign-off
 
 SWEEP_SENTENCE The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0, 56 and 63. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
 
-The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 1.95 to 6.3 ns, holds the fastest P0 above (2.18 ns at ff_cold) and the slowest P7 below (5.43 ns at ss_hot), and its lower bound stays above a third of the slowest period (1.81 ns). The lower bound was 2.2 ns until the resized line took P0 at ff_cold below it, which a review of the resized cells found. Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate: 1.643 ns of setup slack, 0.115 ns of hold slack and 0 route violations. Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
+The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 1.95 to 6.3 ns, holds the fastest P0 above (2.18 ns at ff_cold) and the slowest P7 below (5.43 ns at ss_hot), and its lower bound stays above a third of the slowest period (1.81 ns). The lower bound was 2.2 ns until the resized line took P0 at ff_cold below it, which a review of the resized cells found. Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate and the ring clock at 2.0 ns, below the fastest ring period: 1.503 ns of setup slack, 0.112 ns of hold slack and 0 route violations (a `make flow` run after the CI run, which timed the ring clock at 2.2 ns). Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
 
 The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 23.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the same run the line alone gave a fine step of 6.70 ps at tt, 10.91 at ss_hot, 11.24 at ss_cold and 4.31 at ff_cold on its extracted layout, and DRC, LVS and the layout fault passed. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
