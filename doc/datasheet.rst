@@ -3,7 +3,7 @@ Anchron datasheet
 
 Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins of a microcontroller on IHP SG13G2. It delays every edge of one core signal by a static code and drives it onto a pad with 5 pF of load. The upper three code bits (c5 to c3) pick one of eight taps of a coarse line. The lower three (c2 to c0) set how many stages of an eight-stage Vernier fine line use their slow cell, so each fine code adds the difference between a slow and a fast cell. Both lines are built from the same tristate-inverter stage, which keeps one coarse step close to eight fine steps over the corners. The fine step is untrimmed. For self-test a NAND closes both lines into a ring, and the self-test logic derives the fine step from the ring's period at fine codes 0 and 7.
 
-As an example, the 64-code sweep at tt (CI run, see Results) puts the delay from in to pad at 2.541 ns for code 0 and 2.975 ns for code 63, a mean step of 6.89 ps.
+As an example, the 64-code sweep at tt (CI run, see Results) puts the delay from in to pad at 2.374 ns for code 0 and 2.788 ns for code 63, a mean step of 6.57 ps.
 
 Ports
 -----
@@ -122,7 +122,7 @@ Operating conditions
      - 200
      - MHz
 
-The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reaches 4.78 ns at code 63 and ss_hot (model, CI run). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
+The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reached 4.78 ns at code 63 and ss_hot in the model of the cells before the last resize (CI run of dec49c4). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
 
 After a code change the first edges settle within a few nanoseconds. With the present cells, a code change 4 ns after the last edge and an edge 4 ns later moved that edge by at most 1.19 ps (0.11 LSB, 63 to 0) at ss_cold, 0.41 ps for a fine change alone and 0.01 ps for a coarse change alone, against the first edge after the same gap without a change (review deck at ss_cold, fine line extracted, other blocks schematic). On the cells before the last resize, the first rising edge came within 0.05 ps of its settled delay 5 to 6 ns after a fine change at ss_cold and 7.7 to 9 ns at ss_hot, because the keeper of each newly disabled cell restores its inner node with a time constant of about 1.4 ns at ss_hot. Falling edges settled within 2 ns. The settle bench (``make settle``) measures this at ss_hot and has not been rerun on the present cells.
 
@@ -173,7 +173,7 @@ In normal mode every edge of in reaches the pad after the latency of code 0 plus
 
    DNL and INL over the 64 codes. The model is shown at each corner (CI run) and the transistors at tt (sweep of the CI run, fine line and decoder extracted, other blocks schematic). The largest steps sit at the coarse boundaries, whose limits are in the boundary rows of the results.
 
-The fine step stays between 4.3 and 11.2 ps over the corners (CI run), and the model follows it within 0.4 ps. The slow corners give the largest step, and ff_cold the smallest.
+The nominal fine step stays between 4.1 and 10.5 ps over the corners (CI run). The slow corners give the largest step, and ff_cold the smallest.
 
 .. figure:: datasheet_fine_step.png
 
@@ -300,206 +300,196 @@ A count is known to one divided cycle. At ss_hot that leaves the reported step w
 Results
 -------
 
-The figures below come from the clean-clone ``.ci/run`` of commit 2205693, whose circuit is the one described here: one ``signoff run`` of ``signoff/anchron.toml`` over the four corners, with the model fitted and the logic and flow benches run in the same run. In every transistor run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model's rows come from the real-number model, fitted from block runs at the same corner. Margins are the distance to the limit at the worst corner, and a blank cell is a corner at which the row does not apply. The last three rows are the project's own rows on the parked pad and the input's history.
+The figures below come from the clean-clone ``.ci/run`` of commit 336b813, whose circuit is the one described here: one ``signoff run`` of ``signoff/anchron.toml`` over the four corners. That run had not finished when this page was written, so the idle, co-simulation, logic-flow and fault figures of the present cells are not in it; the logic and flow figures are given under Self-test from their own runs. In every transistor run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model's rows come from the real-number model, fitted from block runs at the same corner, whose ring run found no operating point at ss_cold. Margins are the distance to the limit at the worst corner, and a blank cell is a corner at which the row does not apply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 7 8 8 8 8 25
+   :widths: 30 10 9 9 9 9 24
 
-   * - row
+   * - figure
      - limit
-     - unit
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
      - margin
-   * - fine step, mean of both edges
-     - 1.5 to 12
-     - ps
-     - 6.71
-     - 10.93
-     - 11.21
-     - 4.34
-     - 0.79 ps (ss_cold)
-   * - fine DNL, worst of 20 mismatch samples
-     - 0.6
-     - LSB
-     - 0.48
-     - 0.55
-     - 0.58
-     - 0.43
-     - 0.025 LSB (ss_cold)
-   * - boundary step, smallest
-     - at least 0.2
-     - LSB
-     - 0.96
-     - 0.62
-     - 0.34
-     - 1.30
-     - 0.14 LSB (ss_cold)
-   * - boundary step, largest
-     - 1.8
-     - LSB
-     - 1.28
-     - 0.99
-     - 0.61
-     - 1.64
-     - 0.16 LSB (ff_cold)
-   * - rise minus fall at the pad, worst code
-     - 80
-     - ps
-     - 26.2
-     - 25.5
-     - 11.0
-     - 37.4
-     - 42.6 ps (ff_cold)
-   * - ring step against direct step
-     - 5
-     - %
-     - 0.67
-     - 0.55
-     - 0.27
-     - 0.62
-     - 4.33 % (tt)
-   * - core power at 200 MHz
-     - 0.6 at tt
-     - mW
-     - 0.558
-     - 0.430
-     - 0.422
-     - 0.723
-     - 0.042 mW (tt)
    * - pad edges missed at 200 MHz, codes 0, 7, 56, 63
      - 0
-     - edges
      - 0
      - 0
      - 0
      - 0
      - met
-   * - smallest step of the 64-code sweep
-     - at least 0
-     - ps
-     - 5.59
-     -
-     -
-     -
-     - 5.59 ps
-   * - ring start
-     - 10
-     - ns
-     - 5.46
-     - 8.78
-     - 8.80
-     - 3.59
-     - 1.20 ns (ss_cold)
-   * - model against transistors, worst code and edge
-     - 0.5 at tt
-     - LSB
-     - 0.334
-     -
-     -
-     -
-     - 0.17 LSB
-   * - failed checks of the logic testbench
-     - 0
-     -
-     - 0
-     -
-     -
-     -
-     - met
-   * - logic outputs unknown after reset
-     - 0
-     -
-     - 0
-     -
-     -
-     -
-     - met
-   * - reported ring period against the given period
-     - 1
-     - %
-     - 0.0073
-     -
-     -
-     -
-     - 0.99 %
-   * - setup slack, slow and fast Liberty corners, 5 % derate
-     - at least 0
-     - ns
-     - 1.503
-     -
-     -
-     -
-     - 1.503 ns
-   * - hold slack, same corners
-     - at least 0
-     - ns
-     - 0.112
-     -
-     -
-     -
-     - 0.112 ns
-   * - route violations
-     - 0
-     -
-     - 0
-     -
-     -
-     -
-     - met
-   * - INL over 64 codes, model, stretch
-     - 1
-     - LSB
-     - 0.18
+   * - fine step, nominal (ps)
+     - 1.5 to 12
+     - 6.31
+     - 10.19
+     - 10.47
+     - 4.11
+     - 1.53 ps (ss_cold)
+   * - worst fine DNL, mean of edges, 20 mismatch samples (LSB)
+     - 0.6
+     - 0.36
+     - 0.42
+     - 0.49
+     - 0.33
+     - 0.11 LSB (ss_cold)
+   * - boundary step, smallest, nominal (LSB)
+     - at least 0.2
+     - 1.27
+     - 1.01
      - 0.41
-     - 0.58
-     - 0.59
-     - 0.41 LSB (ff_cold)
-   * - fine step mismatch sigma, stretch
-     - 0.5
-     - ps
-     - 0.47
-     - 0.88
-     - 0.99
-     - 0.26
-     - met at tt, where it is judged; 0.49 ps over at ss_cold
-   * - I/O power at 200 MHz into 5 pF
+     - 1.54
+     - 0.21 LSB (ss_cold)
+   * - boundary step, largest, nominal (LSB)
+     - at most 1.8
+     - 1.31
+     - 1.06
+     - 0.68
+     - 1.60
+     - 0.20 LSB (ff_cold)
+   * - largest A-to-B lag at t0 and t1 (LSB)
+     -
+     - 0.51
+     - 0.27
+     - 0.43
+     - 0.49
+     -
+   * - rise minus fall at the pad, worst code (ps)
+     - 80
+     - 45.4
+     - 28.0
+     - 47.9
+     - 49.7
+     - 30.3 ps (ff_cold)
+   * - core power at 200 MHz (mW)
+     - 0.6 at tt
+     - 0.584
+     - 0.454
+     - 0.450
+     - 0.745
+     - 0.016 mW (tt)
+   * - I/O power at 200 MHz, 5 pF (mW)
      - reported
-     - mW
      - 15.6
      - 12.7
      - 18.4
      - 18.9
      -
-   * - pad below 90 % through self-test entry and exit
+   * - ring period P0 (ns)
+     -
+     - 3.30
+     - 5.28
+     - 5.24
+     - 2.18
+     -
+   * - ring period P7 (ns)
+     -
+     - 3.39
+     - 5.43
+     - 5.39
+     - 2.24
+     -
+   * - ring step against direct step (%)
+     - 5
+     - 1.69
+     - 1.21
+     - 0.69
+     - 1.63
+     - 3.31 % (tt)
+   * - ring start (ns)
+     - 10
+     - 4.9
+     - 7.9
+     - 7.8
+     - 3.3
+     - 2.1 ns (ss_hot)
+   * - pad below 90 % through self-test and exit (ns)
      - 0
-     - ns
      - 0
      - 0
      - 0
      - 0
      - met
-   * - first edge after 200 ns idle against a settled edge
+   * - smallest step of the 64-code sweep (ps)
+     - at least 0
+     - 6.01
+     -
+     -
+     -
+     - 6.01 ps
+   * - model against the transistors, worst code and edge (LSB)
+     - 0.5 at tt
+     - 0.207
+     -
+     -
+     -
+     - 0.29 LSB
+   * - model's INL over 64 codes (LSB, stretch)
+     - 1
+     - 0.11
+     - 0.16
+     - not measured
+     - 0.29
+     - met where measured
+   * - fine-step sigma, 20 mismatch samples (ps, stretch)
      - 0.5
-     - LSB
-     - 0.062
-     - 0.343
-     - 0.059
-     - 0.009
-     - 0.157 LSB (ss_hot)
-   * - spread of the settled edges
-     - 0.1
-     - LSB
-     - 4e-6
-     - 2e-5
-     - 3e-7
-     - 2e-6
-     - met
+     - 0.47
+     - 0.89
+     - 1.00
+     - 0.27
+     - met at tt, where it is judged
 
-The fine-step sigma row is judged at tt. Its figures at the other corners are the standard deviation of the same run's 20 samples there. The model's INL uses the LSB and line defined under Delay and linearity. The model's worst error against the sweep is 2.3 ps, at code 33.
+Every sampled figure is given as the range of its samples, with their mean and sigma in parentheses. The boundary rows use a short bench at codes 0, 7, 8, 15 and 16, whose ten samples at ff_cold had not all run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 16 16 17 17
+
+   * - figure, every sample
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - fine step (ps)
+     - 1.5 to 12
+     - 5.64 to 7.84 (6.22, 0.47)
+     - 8.89 to 13.04 (10.04, 0.89)
+     - 9.01 to 13.61 (10.32, 1.00)
+     - 3.74 to 5.00 (4.06, 0.27)
+   * - fine DNL, mean of edges (LSB)
+     - 0.6
+     - 0.09 to 0.36 (0.24, 0.08)
+     - 0.12 to 0.42 (0.28, 0.10)
+     - 0.12 to 0.49 (0.31, 0.11)
+     - 0.06 to 0.33 (0.21, 0.07)
+   * - fine DNL, single edge (LSB)
+     - 0.6
+     - 0.23 to 0.62 (0.43, 0.11)
+     - 0.23 to 0.70 (0.50, 0.14)
+     - 0.30 to 0.87 (0.57, 0.16)
+     - 0.20 to 0.50 (0.37, 0.09)
+   * - boundary step, smallest mean (LSB)
+     - at least 0.2
+     - 0.29 to 2.08 (1.05, 0.58)
+     - -0.06 to 2.05 (0.81, 0.69)
+     - -0.74 to 1.94 (0.30, 0.82)
+     - 0.61 to 2.12 (1.31, 0.54), 5 samples
+   * - boundary step, largest mean (LSB)
+     - at most 1.8
+     - 0.41 to 2.52 (1.49, 0.60)
+     - 0.03 to 2.50 (1.27, 0.68)
+     - -0.44 to 2.03 (0.83, 0.75)
+     - 0.82 to 2.64 (1.63, 0.67), 5 samples
+   * - boundary step, smallest single edge (LSB)
+     - at least 0
+     - -0.12 to 1.62 (0.63, 0.51)
+     - -0.70 to 1.76 (0.44, 0.68)
+     - -1.47 to 1.60 (-0.20, 0.92)
+     - 0.59 to 1.82 (1.12, 0.45), 5 samples
+
+The fine-step sigma row is judged at tt. Its figures at the other corners are the standard deviation of the same run's 20 samples there. The model's INL uses the LSB and line defined under Delay and linearity. The model's worst error against the sweep is 1.36 ps, at code 17.
 
 Open items
 ----------
@@ -525,4 +515,4 @@ The fine line and its decoder are drawn by a Magic script from the PDK's device 
 
    Fine line and decoder, 149.2 by 23.9 um, drawn by ``layout/anchron_fine.tcl`` and pictured from its GDS by ``make layout-png``. This is the layout that every run above extracts.
 
-The four plots above are generated by ``doc/datasheet_plots.py`` (``make datasheet-plots RUN=...``) from the spec folders of runs A and B, taken together as one run folder.
+The four plots above are generated by ``doc/datasheet_plots.py`` (``make datasheet-plots RUN=...``) from the spec folders of runs A and B, taken together as one run folder. They still show the CI run of the cells before the last resize (commit 2205693), because the run of the present cells had not finished when this page was written.
