@@ -232,7 +232,7 @@ Boundary step under mismatch
   2. Line cells balanced for each edge (below) and the splitter retrimmed. The nominal single-edge steps now agree within 0.2 LSB, but this sample draw gave a sigma of 0.80 LSB (0.94 rising, 1.25 falling), because the fine step's own sigma came out 0.99 ps against 0.52 ps in the draw of attempt 1 (the redrawn line changes every sample's numbers). The tap path's share was unchanged.
   3. The taps' pmos path widened to 3.6 um for rise against fall (below). Its figures are those of the sign-off run in the README.
 
-  The tap path now adds about 4 ps to the step's sigma, against 15.5 before, and the fine line's seven steps are the larger part. A boundary sigma near 0.27 LSB, which the window of 0.2 to 1.8 LSB needs at three sigma, would need the fine step's sigma near 0.3 ps, about eleven times the input-pair area of today's cells. The line's gates are most of the core power, which is at 0.59 mW of its 0.6 mW at tt, so the per-die boundary rows stay unmet untrimmed. The cure is a calibrated mode with a fine range longer than a coarse step and a per-pin trim table.
+  The tap path now adds about 4 ps to the step's sigma, against 15.5 before, and the fine line's seven steps are the larger part. A boundary sigma near 0.27 LSB, which the window of 0.2 to 1.8 LSB needs at three sigma, would need the fine step's sigma near 0.3 ps, about eleven times the input-pair area of today's cells. The line's gates are most of the core power, which is at 0.584 mW of its 0.6 mW at tt, so the per-die boundary rows stay unmet untrimmed. The cure is a calibrated mode with a fine range longer than a coarse step and a per-pin trim table.
 
 Tap path sized for matching
   With the taps' devices at four to six fingers the pad's falling edge came out 97 ps behind its rising edge at tt (pin bench, limit 80 ps), because the bus now fell much faster than it rose. A pmos path 1.5 times the nmos path (3.6/4.0 um) brought it to 46 ps at tt, 28 ps at ss_hot, 48 ps at ss_cold and 50 ps at ff_cold (signoff sim of the pin bench). Lowering the output buffer's threshold instead (1.0/0.7 um) gave 68 ps at tt and ss_hot.
