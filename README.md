@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 336b813, which holds the circuit as it stands. That run had not finished when this page was written: the boundary bench's ten samples at ff_cold (five are given), the idle and co-simulation benches, the planted faults and the fine line's own configuration had not run yet, so their rows are left out here, and their figures on the present cells come from the next CI run. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn yet: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. In that run the model's ring block run found no operating point at ss_cold, so the model's INL has no figure there (it is a stretch row, and the pending list holds it). Margins are the distance to the limit at the worst corner.
+The figures below come from the clean-clone `.ci/run` of commit 336b813, which holds the circuit as it stands. That run had not finished when this page was written: the boundary bench's ten samples at ff_cold (five are given), the co-simulation bench (met at ss_hot: 0.70 counts, pad 0 ns, 0 failed checks; the other corners still running), the planted faults and the fine line's own configuration had not run yet, so their rows are left out here, and their figures on the present cells come from the next CI run. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn yet: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. In that run the model's ring block run found no operating point at ss_cold, so the model's INL has no figure there (it is a stretch row, and the pending list holds it). Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
@@ -39,6 +39,8 @@ The figures below come from the clean-clone `.ci/run` of commit 336b813, which h
 | ring step against direct step (%) | 5 | 1.69 | 1.21 | 0.69 | 1.63 | 3.31 % (tt) |
 | ring start (ns) | 10 | 4.9 | 7.9 | 7.8 | 3.3 | 2.1 ns (ss_hot) |
 | pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
+| first edge after 200 ns idle against a settled edge, codes 0, 56, 63 (LSB) | 0.5 | 0.171 | 0.459 | 0.173 | 0.049 | 0.041 LSB (ss_hot) |
+| spread of the settled edges (LSB) | 0.1 | 0.000007 | 0.00001 | 0.0000004 | 0.000003 | met |
 | smallest step of the 64-code sweep (ps) | at least 0 | 6.01 | | | | 6.01 ps |
 | model against the transistors, worst code and edge (LSB) | 0.5 at tt | 0.207 | | | | 0.29 LSB |
 | model's INL over 64 codes (LSB, stretch) | 1 | 0.11 | 0.16 | not measured | 0.29 | met where measured |
