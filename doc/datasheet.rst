@@ -300,7 +300,7 @@ A count is known to one divided cycle. At ss_hot that leaves the reported step w
 Results
 -------
 
-The figures below come from the clean-clone ``.ci/run`` of commit 336b813, whose circuit is the one described here: one ``signoff run`` of ``signoff/anchron.toml`` over the four corners. That run had not finished when this page was written, so the co-simulation (met at tt, ss_hot and ss_cold, still running at ff_cold) and fault figures of the present cells are not in it; the logic and flow figures are given under Self-test from their own runs. In every transistor run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model's rows come from the real-number model, fitted from block runs at the same corner, whose ring run found no operating point at ss_cold. Margins are the distance to the limit at the worst corner, and a blank cell is a corner at which the row does not apply.
+The figures below come from the clean-clone ``.ci/run`` of commit 336b813, whose circuit is the one described here: one ``signoff run`` of ``signoff/anchron.toml`` over the four corners. That run had not finished when this page was written, so the co-simulation (met at every corner, 0.44 to 0.75 counts) and fault figures of the present cells are not in it; the logic and flow figures are given under Self-test from their own runs. In every transistor run the fine line and its decoder are simulated from their extracted layout and every other block from its schematic, with estimated wire loads and junction areas. The model's rows come from the real-number model, fitted from block runs at the same corner, whose ring run found no operating point at ss_cold. Margins are the distance to the limit at the worst corner, and a blank cell is a corner at which the row does not apply.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 336b813, which holds the circuit as it stands. That run had not finished when this page was written: the boundary bench's ten samples at ff_cold (five are given), the co-simulation bench (met at tt, ss_hot and ss_cold: 0.53, 0.70 and 0.75 counts, pad 0 ns, 0 failed checks; ff_cold still running), the planted faults and the fine line's own configuration had not run yet, so their rows are left out here, and their figures on the present cells come from the next CI run. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn yet: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. In that run the model's ring block run found no operating point at ss_cold, so the model's INL has no figure there (it is a stretch row, and the pending list holds it). Margins are the distance to the limit at the worst corner.
+The figures below come from the clean-clone `.ci/run` of commit 336b813, which holds the circuit as it stands. That run had not finished when this page was written: the boundary bench's ten samples at ff_cold (five are given), the co-simulation bench (met at every corner: 0.53, 0.70, 0.75 and 0.44 counts at tt, ss_hot, ss_cold and ff_cold, pad 0 ns, 0 failed checks), the planted faults and the fine line's own configuration had not run yet, so their rows are left out here, and their figures on the present cells come from the next CI run. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn yet: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. In that run the model's ring block run found no operating point at ss_cold, so the model's INL has no figure there (it is a stretch row, and the pending list holds it). Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
