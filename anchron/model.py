@@ -35,7 +35,7 @@ STEP_PS = 10
 # code change, so the period after one serves the taps alone.
 SCHEDULE = (0, 8, 16, 28, 36, 47, 55, 63)
 # the code changes this long before a period starts, while no edge is in the mux or fine line
-CODE_LEAD_NS = 0.3
+CODE_ADVANCE_NS = 0.3
 
 LINE = ["mux_out"] + [f"xfine.n{stage}" for stage in range(1, 8)] + ["fine_out"]
 TAPS = [f"t{tap}" for tap in range(8)]
@@ -129,11 +129,11 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def code_sources(schedule, period, lead):
+def code_sources(schedule, period, advance):
     """PWL code pins that step through the schedule, one code a period.
 
     The first code holds through the warm-up period and the first measured
-    one. Each later code comes in lead ns before its period starts.
+    one. Each later code comes in advance ns before its period starts.
     """
     volts = ("0", "{vdd}")
     lines = []
@@ -143,7 +143,7 @@ def code_sources(schedule, period, lead):
         for index, code in enumerate(schedule[1:], start=2):
             new = bits(code)[bit]
             if new != level:
-                moment = index * period - lead
+                moment = index * period - advance
                 points.append(f"{moment:.3f}n {volts[level]} {moment + 0.05:.3f}n {volts[new]}")
                 level = new
         lines.append(f"Vc{bit} c{bit} 0 pwl({' '.join(points)})")
@@ -166,7 +166,7 @@ def tap_deck(header, netlist):
     pin, last = pin_source(len(SCHEDULE) + 1)
     return TAP_DECK.format(
         header=HEADER.format(header=header, netlist=netlist, top=TOP), pin=pin,
-        codes=code_sources(SCHEDULE, PIN_PERIOD_NS, CODE_LEAD_NS),
+        codes=code_sources(SCHEDULE, PIN_PERIOD_NS, CODE_ADVANCE_NS),
         saved=saved, step=STEP_PS, stop=f"{last + TAIL_NS:.3f}")
 
 

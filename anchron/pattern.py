@@ -9,7 +9,7 @@ SEED = 0x7F
 LENGTH = 127
 # The last 16 bits of the period run ahead of it, so that every measured edge has the
 # pattern's own history. The longest run is seven bits.
-LEAD = 16
+WARMUP_BITS = 16
 
 
 def prbs7(seed=SEED):
@@ -25,9 +25,9 @@ def prbs7(seed=SEED):
 
 
 def pattern_bits():
-    """The bits the bench drives after its square periods: the lead, then one period."""
+    """The bits the bench drives after its square periods: a warm-up of its last bits, then one period."""
     bits = prbs7()
-    return bits[-LEAD:] + bits
+    return bits[-WARMUP_BITS:] + bits
 
 
 def source_lines():
@@ -61,7 +61,7 @@ def check_pin(events, pstart, bit):
     events are (pin time, sense, ...) tuples in time order from the record's
     start. Every pattern edge must be on record within a quarter bit of its
     ramp's start, with its sense, and no other edge. Returns the events of the
-    measured period (after the lead), each with the width in bits of the
+    measured period (after the warm-up), each with the width in bits of the
     pulse before it appended.
     """
     expected = expected_edges(pstart, bit)
@@ -75,7 +75,7 @@ def check_pin(events, pstart, bit):
         if sense != want or not 0 <= moment - start <= bit / 4:
             raise MeasureError(f"a pin edge of sense {sense} at {moment:.4e} s, "
                                f"the pattern has sense {want} at {start:.4e} s")
-        if start >= pstart + (LEAD - 0.5) * bit:
+        if start >= pstart + (WARMUP_BITS - 0.5) * bit:
             width = (moment - previous) / bit
             bits = round(width)
             if abs(width - bits) > 0.1:
