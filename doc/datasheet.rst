@@ -518,7 +518,7 @@ The items below are still open, and no release is cut while they are.
 - On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line, which is built, it stays at 0.49 LSB.
 - The coarse line and the tap mux are schematics with estimated wire loads, and the boundary rows must hold again once they are drawn.
 - The A-to-B lag of the coarse line at t0 and t1 reaches 0.51 LSB (tt), against the design's aim of 0.2 LSB. Every boundary step of the nominal circuit stays within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold.
-- The crossing runs, the pattern bench and the settle bench have not all been rerun on the present cells (see the crossing table and the pending list).
+- The idle testbench at the fs_hot crossing stops with a time step too small, so that crossing has no idle figure. The pattern and settle benches have not been rerun on the present cells.
 
 Layout
 ------

@@ -230,7 +230,7 @@ Boundary step under mismatch
 
   1. Taps sized for matching: six nmos fingers and four pmos fingers of 0.4 and 0.6 um, with enables to match, the bus wire raised to 18 fF for the length of a drawn coarse line, and the coarse nodes given the wiring of a drawn node (below). The 7 to 8 step's sigma fell to 0.50 LSB (0.74 rising, 0.85 falling), with a smallest single-edge step of -1.42 LSB.
   2. Line cells balanced for each edge (below) and the splitter retrimmed. The nominal single-edge steps now agree within 0.2 LSB, but this sample draw gave a sigma of 0.80 LSB (0.94 rising, 1.25 falling), because the fine step's own sigma came out 0.99 ps against 0.52 ps in the draw of attempt 1 (the redrawn line changes every sample's numbers). The tap path's share was unchanged.
-  3. The taps' pmos path widened to 3.6 um for rise against fall (below). Its figures are those of the sign-off run in the README.
+  3. The taps' pmos path widened to 3.6 um for rise against fall (below), and the dummy cell narrowed. In the clean-clone CI run of 336b813 the 7 to 8 step's sigma at ss_cold was 0.77 LSB (0.96 rising, 1.19 falling), with a fine-step sigma of 0.99 ps, and the smallest single-edge step of the ten samples -1.47 LSB.
 
   The tap path now adds about 4 ps to the step's sigma, against 15.5 before, and the fine line's seven steps are the larger part. A boundary sigma near 0.27 LSB, which the window of 0.2 to 1.8 LSB needs at three sigma, would need the fine step's sigma near 0.3 ps, about eleven times the input-pair area of today's cells. The line's gates are most of the core power, which is at 0.584 mW of its 0.6 mW at tt, so the per-die boundary rows stay unmet untrimmed. The cure is a calibrated mode with a fine range longer than a coarse step and a per-pin trim table.
 
@@ -256,7 +256,24 @@ Parameters for ``--at``
   ``signoff sim --at gap=...`` stopped with "the deck of bench settle never uses {gap}" while the gap was used only inside another parameter's expression. The settle bench now writes the gap into each source line. signoff also names a run's folder after the number it read, so ``--at code=36`` runs in ``tt_code_36.0``, and the page generator finds the folder by corner and parameter name.
 
 First edge after a fine code change
-  The first edge after a change of the fine code came out early at ss_hot, whichever way the code moved: 12.9 to 15.2 ps when it came 1 ns after the change, 5.4 to 7.7 ps at 2 ns and 2.4 to 3.3 ps at 3 ns, while the falling edge 2.5 ns after it was within 0.14 ps of its settled delay (settle bench, ``signoff sim``, fine line extracted, other blocks schematic, segments of 40 ns). Coarse changes alone (0 to 56) were settled at the first edge. The decoder outputs settle within 0.6 ns, but each enable line carries about 40 um of enable gate and 15 to 23 fF of wire behind its 0.84/0.42 um buffer, so s reaches 90 % of its swing 1.1 to 1.7 ns after the change and sb, which follows it, 1.9 to 2.6 ns after it. As the enable devices of the newly disabled cells turn off, their gate swing pushes each inner node whose input device is off 60 to 70 mV beyond its rail, and only the 0.15/0.5 um keeper pulls it back, with a time constant of about 1.2 ns (inner nodes probed in a copy of the run). The first edge through the line shares that charge with the stage nodes and comes out early, and it takes the charge up, so the edges after it are settled. Four times wider enable buffers (3.36/1.68 um) moved the error at 1 ns to 6.7 to 7.7 ps, and 0.15/0.13 um keepers with the old buffers to 0.6 to 4.4 ps. Both together brought the first edge at 1 ns within 0.07 ps, but the fine step at ss_hot fell from 11.18 to 9.83 ps, because a disabled cell with a stronger keeper is a stronger inverter beside the enabled one. With the wider buffers, 0.15/0.25 um keepers gave 1.25 to 1.56 ps at a step of 10.70 ps, and 0.15/0.2 um keepers 0.49 to 0.71 ps (under 0.07 LSB) at a step of 10.47 ps (runs outside the repository on copies of the extracted fine line, keepers changed in the fine line only). The last pair brings the settling to about 1 ns, at the cost of a fine step 6 % shorter and a coarse-to-fine ratio 7 % higher unless the coarse line's keepers follow. None of these moved the core power at tt in the pin bench by more than 0.0005 mW (0.5576 mW). The cells are unchanged, and the settle page gives the wait after a code change, since codes are static in normal mode.
+  On the cells before the last resize, the first edge after a change of the fine code came out early at ss_hot, whichever way the code moved: 12.9 to 15.2 ps when it came 1 ns after the change, 5.4 to 7.7 ps at 2 ns and 2.4 to 3.3 ps at 3 ns, while the falling edge 2.5 ns after it was within 0.14 ps of its settled delay (settle bench, ``signoff sim``, fine line extracted, other blocks schematic, segments of 40 ns). Coarse changes alone (0 to 56) were settled at the first edge. The decoder outputs settle within 0.6 ns, but each enable line carries about 40 um of enable gate and 15 to 23 fF of wire behind its 0.84/0.42 um buffer, so s reaches 90 % of its swing 1.1 to 1.7 ns after the change and sb, which follows it, 1.9 to 2.6 ns after it. As the enable devices of the newly disabled cells turn off, their gate swing pushes each inner node whose input device is off 60 to 70 mV beyond its rail, and only the 0.15/0.5 um keeper pulls it back, with a time constant of about 1.2 ns (inner nodes probed in a copy of the run). The first edge through the line shares that charge with the stage nodes and comes out early, and it takes the charge up, so the edges after it are settled. Four times wider enable buffers (3.36/1.68 um) moved the error at 1 ns to 6.7 to 7.7 ps, and 0.15/0.13 um keepers with the old buffers to 0.6 to 4.4 ps. Both together brought the first edge at 1 ns within 0.07 ps, but the fine step at ss_hot fell from 11.18 to 9.83 ps, because a disabled cell with a stronger keeper is a stronger inverter beside the enabled one. With the wider buffers, 0.15/0.25 um keepers gave 1.25 to 1.56 ps at a step of 10.70 ps, and 0.15/0.2 um keepers 0.49 to 0.71 ps (under 0.07 LSB) at a step of 10.47 ps (runs outside the repository on copies of the extracted fine line, keepers changed in the fine line only). The last pair brings the settling to about 1 ns, at the cost of a fine step 6 % shorter and a coarse-to-fine ratio 7 % higher unless the coarse line's keepers follow. None of these moved the core power at tt in the pin bench by more than 0.0005 mW (0.5576 mW). The cells are unchanged, and the settle page gives the wait after a code change, since codes are static in normal mode.
 
 Ring faster than the plausible range
   The resized taps and line cells took the ring's P0 at ff_cold from 2.39 to 2.18 ns (ring bench, signoff sim), below the self-test logic's lower bound of 2.2 ns. A good die would have counted 18,806 divided cycles in the product's window against at most 18,618, restarted once and set the error flag. The lower bound is now 1.95 ns, above a third of the slowest period (5.43 ns at ss_hot), the logic testbench takes its periods from the present ring bench, and the flow times ring_clk at 2.0 ns instead of 2.2 ns (setup slack 1.503 ns, hold 0.112 ns, ``make flow``).
+
+Fine codes in one run
+  The fine bench runs its eight codes in one transient from one operating point, with f0..f2 stepped through the decoder while the input rests. Two effects set its schedule. First, a rise that follows a fall by 2.65 ns, as in the measured period of a run from the code's own operating point, comes out earlier than a rise after a rest: by 0.21 and 0.37 ps at codes 0 and 7 at tt, and by 0.35 and 0.65 ps at ss_cold, while the falls do not depend on the gap. An edge leaves the inner nodes of the disabled cells past the rail, and their keepers take a few ns to restore them. With 1.5/0.13 um keepers in a copy of the netlist the difference was gone. So each code gets a warm-up period and then the measured one, 4 ns apart as before.
+
+  Second, a code change kicks the inner node of each newly disabled fast cell past vdd through the overlap capacitance of its enable device (78 mV at ss_hot), and the keeper restores it with a time constant of about 1.4 ns at ss_hot and 0.75 ns at ss_cold. The enables themselves are within 1 mV of the rail 4 ns after a change. We measured the settling as the first edge after a code change against the first edge after a long rest at the same code. Rises were within 0.05 ps 5 ns after a one-step change at ss_cold (6 ns for 7 to 0), and at ss_hot about 7.7 ns after (0.17 ps left at 6 ns, 0.5 ps for 7 to 0). Falls settled within 2 ns. We take it that an input period resets the kicked nodes, because the measured delays after a warm-up period agree with the former bench within 0.016 ps at ss_hot when the warm-up starts 0.5 ns after the change, and within 0.006 ps at 2.5 ns. The bench sets each code 9 ns before its warm-up period, where even a first edge has settled. The wait runs at long steps and costs about 0.5 % of the run.
+
+  The step is 10 ps from 50 ps before the warm-up falling edge and each measured edge to that edge's fout crossing. Long steps through the warm-up rise and through the rests moved no delay by more than 0.006 ps, but through the warm-up falling edge they moved the measured rises by up to 0.16 ps (tt). The deck checks the largest step of each 10 ps window.
+
+  On the cells before the last resize, every delay agreed with the former bench within 0.006 ps at the four corners and within 0.002 ps in the four ss_cold mismatch samples of ``signoff sim --samples 4``, the fine step within 0.0007 ps and the DNL within 0.0005 LSB (fine line extracted). A run takes 44 to 72 s of CPU against 81 to 100 s (both decks run side by side at each corner on a loaded machine), 25 to 45 % less, with 30 to 48 % fewer Newton iterations. The saving is smallest at the ss corners, where the warm-up falling edge and the measured pair, whose edges overlap in the line, still need 5 ns of 10 ps steps per code against 7.5 ns before.
+
+Short boundary bench
+  The short boundary bench (boundary_mc) measures codes 0, 7 and 8 and one boundary pair, set by its parameters low and high, on the boundary bench's circuit in one transient. It follows the fine bench's schedule, with the warm-up and measured periods 6 ns apart as in the boundary bench. A change of the coarse bits alone (8 to 16) settled completely within 2 ns at ss_hot, and the changes that also step the fine code (7 to 8, 55 to 56) left 0.25 and 0.16 ps on the first rise after 6 ns and 0.02 ps after 9 ns, so the 9 ns wait of the fine bench holds for both decoders. Its delays agree with the boundary bench within 0.002 ps at the four corners (nominal, fine line extracted), and a run takes 72 to 114 s of CPU on a loaded machine.
+
+  In its first version the stop for the measured fall was armed while out_n had not yet followed a warm-up fine_out edge that came 0.56 ns before the wake-up (ss_cold). The stop fired at once, the measured period ran at long steps, and the delays of codes 0, 7 and 8 came out 88 to 173 ps long. Both benches now wait for out_n before they arm that stop, and a window with a step over 10 ps ends the run with an error.
+
+Model's ring run at ss_cold
+  In the clean-clone CI run of 336b813 the model's ring block run at ss_cold found no operating point: gmin and source stepping failed, and the transient that followed stopped with a time step too small at the pad. The ring bench on the same cells converged at ss_cold, from nodesets for the pin mode, while the model's run starts with the pad parked and its nodesets set for that. The cause is not found yet. The model's INL, a stretch row, has no figure at ss_cold, and the pending list says so.

@@ -69,7 +69,7 @@ The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured i
 
 Four faults are planted, each a patch applied to a copy. The CI run of dec49c4 caught every one, and in the run of 336b813 they had not run when this page was written: the line cells, the coarse line's dummy cell included, without their keepers (idle_error), tap 4 of the tap mux at one finger against four and six (boundary_step_max; with the earlier two-finger taps, on a patched copy at tt, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
 
-The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`. That table still comes from the circuit before the taps, line cells and coarse load were resized. A rerun on the present cells was made beside the CI run at the lowest scheduling priority: its front-end, fine-line and boundary runs finished at every crossing but the boundary runs at ff_hot and fs_hot, which reached signoff's 30-minute time-out because the CI run held the cores, and its idle runs had not finished when this page was written. Those results are not in the table yet, and the pending list says so.
+The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`, now on the present cells. Every printed crossing figure meets its limit. The idle bench at fs_hot still stops with a time step too small at the instant it switches to its long idle step, so that corner has no idle figure, and it stands in `signoff/pending`.
 
 ## Running it
 
