@@ -148,35 +148,21 @@ def test_group_spread_in_both_orders(tmp_path, capsys, late):
     assert printed["rise_after_1_spread_ps"] == pytest.approx(2.0, abs=1e-3)
 
 
-def test_lost_pulse_is_counted(tmp_path, capsys):
-    # the pad stays low through a one-bit high pulse
+@pytest.mark.parametrize("ceiling", [0.0, 0.8 * 3.3], ids=["lost", "runt"])
+def test_spoilt_pulse_is_counted(tmp_path, capsys, ceiling):
+    # the pad stays low through a one-bit high pulse, or turns back at 80 % of vddio
     bit = 1.0e-9
     edges = pin_schedule(bit)
-    lost = next(index for index in range(40, len(edges) - 1)
-                if edges[index][1] > 0 and edges[index + 1][0] - edges[index][0] < 1.5 * bit)
+    spoilt = next(index for index in range(40, len(edges) - 1)
+                  if edges[index][1] > 0 and edges[index + 1][0] - edges[index][0] < 1.5 * bit)
     write_run(tmp_path, bit, settled(3.1e-9), log="pattern_run_1ns.log")
     time, pin, pad = record(bit, settled(3.1e-9))
-    begin, end = edges[lost][0] + 2.5e-9, edges[lost + 1][0] + 3.5e-9
-    pad = np.where((time > begin) & (time < end), 0.0, pad)
+    begin, end = edges[spoilt][0] + 2.5e-9, edges[spoilt + 1][0] + 3.5e-9
+    pad = np.where((time > begin) & (time < end), np.minimum(pad, ceiling), pad)
     np.savetxt(tmp_path / "pattern.txt", np.column_stack([time, pin, time, pad]))
     printed = run_post(tmp_path, capsys)
     assert printed["errors"] > 0
     assert "spread_ps" not in printed
-
-
-def test_runt_pulse_is_counted(tmp_path, capsys):
-    # the pad turns back at 80 % of vddio on a one-bit pulse
-    bit = 1.0e-9
-    edges = pin_schedule(bit)
-    lost = next(index for index in range(40, len(edges) - 1)
-                if edges[index][1] > 0 and edges[index + 1][0] - edges[index][0] < 1.5 * bit)
-    write_run(tmp_path, bit, settled(3.1e-9), log="pattern_run_1ns.log")
-    time, pin, pad = record(bit, settled(3.1e-9))
-    begin, end = edges[lost][0] + 2.5e-9, edges[lost + 1][0] + 3.5e-9
-    pad = np.where((time > begin) & (time < end), np.minimum(pad, 0.8 * 3.3), pad)
-    np.savetxt(tmp_path / "pattern.txt", np.column_stack([time, pin, time, pad]))
-    printed = run_post(tmp_path, capsys)
-    assert printed["errors"] > 0
 
 
 def test_pattern_passes_at_a_short_bit(tmp_path, capsys):
