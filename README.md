@@ -96,15 +96,15 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `anchron` |
-| `benches/` | the sign-off decks (fine, boundary, pin, ring, idle, cosim), the block decks in `benches/blocks/`, the self-test logic's testbenches in `benches/logic/` and the co-simulation's top in `benches/cosim/` |
+| `benches/` | the sign-off decks (fine, boundary, boundary_mc, pin, ring, idle, cosim), the pattern and settle decks outside CI with their configuration `benches/pattern.toml`, the block decks in `benches/blocks/`, the self-test logic's testbenches in `benches/logic/` and the co-simulation's top in `benches/cosim/` |
 | `rtl/` | the self-test logic, SystemVerilog |
 | `flow/` | the ORFS design files of the self-test logic: configuration, SDC and the flow's hooks |
 | `model/` | the real-number model of the cell |
-| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the logic, flow and co-simulation bench commands and the crossing table |
+| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the logic, flow and co-simulation bench commands, the crossing table and the pattern and settle pages |
 | `layout/` | the Magic script that draws the fine line and decoder |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes, the crossing table, the self-test logic and the layout picture with its script |
+| `doc/` | the datasheet with its plots and their script, the design review table, the design notes, the crossing table, the self-test logic and the layout picture with its script |
 
 ## CI time
 
