@@ -3,6 +3,8 @@
 CONFIG := signoff/anchron.toml
 CORNER ?= tt
 PYTHON ?= python3
+# parallel ngspice runs of the page targets outside CI (pattern, settle, crossings), one thread each
+PAGE_JOBS ?= 2
 
 .PHONY: all check setup test signoff layout layout-png sweep model sim idle-long pattern pattern-runs settle settle-runs logic flow blocks crossings crossing-runs datasheet-plots lock clean
 
@@ -67,7 +69,7 @@ PATTERN_RUNS := $(foreach corner,$(PATTERN_CORNERS),$(foreach code,$(PATTERN_COD
 
 pattern: layout
 	rm -rf $(PATTERN_FOLDER)
-	$(MAKE) -j 2 pattern-runs
+	$(MAKE) -j $(PAGE_JOBS) pattern-runs
 	$(PYTHON) -m anchron.pages pattern $(PATTERN_FOLDER) --config $(PATTERN_CONFIG) --output doc/pattern.rst
 
 pattern-runs: $(PATTERN_RUNS)
@@ -80,7 +82,7 @@ SETTLE_RUNS := $(foreach gap,$(SETTLE_GAPS),$(SETTLE_FOLDER)/settle.ss_hot.gap_$
 
 settle: layout
 	rm -rf $(SETTLE_FOLDER)
-	$(MAKE) -j 2 settle-runs
+	$(MAKE) -j $(PAGE_JOBS) settle-runs
 	$(PYTHON) -m anchron.pages settle $(SETTLE_FOLDER) --config $(PATTERN_CONFIG) --output doc/settle.rst
 
 settle-runs: $(SETTLE_RUNS)
@@ -121,7 +123,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 # each signoff sim holds a single ngspice run, so two make jobs give two runs at once
 crossings: layout
 	rm -rf build/crossings
-	$(MAKE) -j 2 crossing-runs
+	$(MAKE) -j $(PAGE_JOBS) crossing-runs
 	$(PYTHON) -m anchron.crossings build/crossings --config $(CROSSINGS) \
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) \
 	  --later $(CROSSING_LATER) --output doc/crossings.rst
