@@ -124,9 +124,37 @@ Operating conditions
 
 The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reached 4.78 ns at code 63 and ss_hot in the model of the cells before the last resize (CI run of dec49c4). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
 
-After a code change the first edges settle within a few nanoseconds. With the present cells, a code change 4 ns after the last edge and an edge 4 ns later moved that edge by at most 1.19 ps (0.11 LSB, 63 to 0) at ss_cold, 0.41 ps for a fine change alone and 0.01 ps for a coarse change alone, against the first edge after the same gap without a change (review deck at ss_cold, fine line extracted, other blocks schematic). On the cells before the last resize, the first rising edge came within 0.05 ps of its settled delay 5 to 6 ns after a fine change at ss_cold and 7.7 to 9 ns at ss_hot, because the keeper of each newly disabled cell restores its inner node with a time constant of about 1.4 ns at ss_hot. Falling edges settled within 2 ns. The settle bench (``make settle``) measures this at ss_hot and has not been rerun on the present cells.
+A fine code change needs about 6 ns before the first rising edge meets 0.1 LSB. The table gives the error of the first edge of each sense after a change, against the settled edge with the same history, at ss_hot for the worst change (code 7 to 0). A negative error is an early edge.
 
-The shortest pulse on in is 2.5 ns. An edge that follows a shorter pulse comes out early, because the line cells' keepers and the level shifter have not recovered. At ss_hot and code 63, the trailing edge of a 2.5 ns pulse after a 12 ns idle moved by 0.03 ps, that of a 1.5 ns pulse by -9.5 ps (low pulse, 0.91 LSB) and -5.9 ps (high pulse), and after a 1.0 ns low pulse the pad swung to only 0.71 V of 3.0 V (review deck, present cells). The pattern bench (``make pattern``) runs a pseudo-random pattern at 2.5 ns per bit at the four corners and has not been rerun on the present cells.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - change to first edge (ns)
+     - rising (ps)
+     - falling (ps)
+   * - 1
+     - -29.4
+     - -1.2
+   * - 2
+     - -13.6
+     - 0.0
+   * - 3
+     - -7.3
+     - 0.0
+   * - 4
+     - -3.8
+     - 0.0
+   * - 6
+     - -1.1
+     - 0.0
+   * - 8
+     - -0.3
+     - 0.0
+
+A coarse change alone (0 to 56) moved no edge by more than 0.01 ps, even 1 ns after the change. Rising edges after a fine change come within 0.1 LSB (1.05 ps) 6 ns after the change and within 0.05 ps after 11 ns. The tail decays with a time constant of about 1.5 ns (from the errors at 4, 6 and 8 ns), close to the 1.4 ns with which the keeper of a newly disabled line cell restores its inner node at ss_hot (found on the cells before the last resize). We therefore read it as the keepers' recovery rather than the decoder's enable buffers, and stronger enable buffers were not tried. (``make settle`` on the present cells, ss_hot, fine line extracted, other blocks schematic, ``doc/settle.rst``.)
+
+The shortest pulse on in is 2.5 ns. At that pulse width the delay depends little on the data. With PRBS7 at 2.5 ns per bit, the spread of the delays of each sense at code 36 is 0.89 ps at tt, 3.92 ps at ss_hot, 1.47 ps at ss_cold and 0.15 ps at ff_cold (0.14, 0.38, 0.14 and 0.04 LSB), and at code 0 it is 0.63, 3.13, 1.07 and 0.11 ps. The early edge is the one after a single bit, because the line cells' keepers and the level shifter have not yet recovered. Shorter pulses are outside the specification and cost more: at ss_hot and code 36 the spread grows to 5.59 ps at 2.0 ns per bit, 12.8 ps at 1.5 ns and 34.1 ps at 1.25 ns (3.3 LSB), and at 1.0 ns per bit 38 of the 64 pad edges do not swing fully. The minimum pulse width is therefore 2.5 ns. (``make pattern`` on the present cells, fine line extracted, other blocks schematic, ``doc/pattern.rst``.)
 
 The sign-off corners combine these ranges as below. The crossings of process and temperature (sf, fs and ff at the ends of the range) were run outside CI and are listed under Open items.
 
@@ -518,7 +546,8 @@ The items below are still open, and no release is cut while they are.
 - On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line, which is built, it stays at 0.49 LSB.
 - The coarse line and the tap mux are schematics with estimated wire loads, and the boundary rows must hold again once they are drawn.
 - The A-to-B lag of the coarse line at t0 and t1 reaches 0.51 LSB (tt), against the design's aim of 0.2 LSB. Every boundary step of the nominal circuit stays within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold.
-- The idle testbench at the fs_hot crossing stops with a time step too small, so that crossing has no idle figure. The pattern and settle benches have not been rerun on the present cells.
+- The idle testbench at the fs_hot crossing stops with a time step too small, so that crossing has no idle figure.
+- Below the minimum pulse width of 2.5 ns the delay depends on the data (3.3 LSB of spread at 1.25 ns per bit, ss_hot).
 
 Layout
 ------
