@@ -277,3 +277,6 @@ Short boundary bench
 
 Model's ring run at ss_cold
   In the clean-clone CI run of 336b813 the model's ring block run at ss_cold found no operating point: gmin and source stepping failed, and the transient that followed stopped with a time step too small at the pad. The ring bench on the same cells converged at ss_cold, from nodesets for the pin mode, while the model's run starts with the pad parked and its nodesets set for that. The cause is not found yet. The model's INL, a stretch row, has no figure at ss_cold, and the pending list says so.
+
+Co-simulation time-out at ff_cold
+  In one clean-clone CI run the co-simulation at ff_cold was stopped by sign-off's 30-minute watchdog before it printed, while ss_hot and ss_cold finished in about 20 minutes. The window is a fixed number of reference clock cycles, and at ff_cold the ring runs fastest (2.18 ns at P0), so that corner has the most ring edges and time steps. Other simulations ran beside CI on the same cores, which stretched its wall time. The watchdog is now 60 minutes; the bench itself is unchanged.
