@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 336b813, which holds the circuit as it stands. That run had not finished when this page was written: the boundary bench's ten samples at ff_cold (five are given), the co-simulation bench (met at every corner: 0.53, 0.70, 0.75 and 0.44 counts at tt, ss_hot, ss_cold and ff_cold, pad 0 ns, 0 failed checks), the planted faults and the fine line's own configuration had not run yet, so their rows are left out here, and their figures on the present cells come from the next CI run. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn yet: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. In that run the model's ring block run found no operating point at ss_cold, so the model's INL has no figure there (it is a stretch row, and the pending list holds it). Margins are the distance to the limit at the worst corner.
+The figures below come from the clean-clone `.ci/run` of commit 6a2f3bd, which holds the circuit as it stands. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn in this circuit: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. Its ring block run found no operating point at ss_cold, so the model's INL has no figure there (a stretch row, held in the pending list). Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
@@ -40,8 +40,11 @@ The figures below come from the clean-clone `.ci/run` of commit 336b813, which h
 | ring start (ns) | 10 | 4.9 | 7.9 | 7.8 | 3.3 | 2.1 ns (ss_hot) |
 | pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
 | first edge after 200 ns idle against a settled edge, codes 0, 56, 63 (LSB) | 0.5 | 0.171 | 0.459 | 0.173 | 0.049 | 0.041 LSB (ss_hot) |
-| spread of the settled edges (LSB) | 0.1 | 0.000007 | 0.00001 | 0.0000004 | 0.000003 | met |
-| smallest step of the 64-code sweep (ps) | at least 0 | 6.01 | | | | 6.01 ps |
+| spread of the settled edges (LSB) | 0.1 | 0.000007 | 0.00002 | 0.0000004 | 0.000003 | met |
+| co-simulated count against window/(4P) (counts) | 1 | 0.53 | 0.70 | 0.75 | 0.44 | 0.25 counts (ss_cold) |
+| co-simulation, pad below 90 % while parked (ns) | 0 | 0 | 0 | 0 | 0 | met |
+| co-simulation, failed sequence checks | 0 | 0 | 0 | 0 | 0 | met |
+| smallest step of the 64-code sweep (ps) | at least 0 | 6.00 | | | | 6.00 ps |
 | model against the transistors, worst code and edge (LSB) | 0.5 at tt | 0.207 | | | | 0.29 LSB |
 | model's INL over 64 codes (LSB, stretch) | 1 | 0.11 | 0.16 | not measured | 0.29 | met where measured |
 | fine-step sigma, 20 mismatch samples (ps, stretch) | 0.5 | 0.47 | 0.89 | 1.00 | 0.27 | met at tt, where it is judged |
@@ -51,13 +54,13 @@ Every die has its own mismatch, and each pad edge is delayed on its own. The pro
 | figure, every sample | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | fine step (ps) | 1.5 to 12 | 5.64 to 7.84 (6.22, 0.47) | 8.89 to 13.04 (10.04, 0.89) | 9.01 to 13.61 (10.32, 1.00) | 3.74 to 5.00 (4.06, 0.27) |
-| fine DNL, mean of edges (LSB) | 0.6 | 0.09 to 0.36 (0.24, 0.08) | 0.12 to 0.42 (0.28, 0.10) | 0.12 to 0.49 (0.31, 0.11) | 0.06 to 0.33 (0.21, 0.07) |
-| fine DNL, single edge (LSB) | 0.6 | 0.23 to 0.62 (0.43, 0.11) | 0.23 to 0.70 (0.50, 0.14) | 0.30 to 0.87 (0.57, 0.16) | 0.20 to 0.50 (0.37, 0.09) |
-| boundary step, smallest mean (LSB) | at least 0.2 | 0.29 to 2.08 (1.05, 0.58) | -0.06 to 2.05 (0.81, 0.69) | -0.74 to 1.94 (0.30, 0.82) | 0.61 to 2.12 (1.31, 0.54), 5 samples |
-| boundary step, largest mean (LSB) | at most 1.8 | 0.41 to 2.52 (1.49, 0.60) | 0.03 to 2.50 (1.27, 0.68) | -0.44 to 2.03 (0.83, 0.75) | 0.82 to 2.64 (1.63, 0.67), 5 samples |
-| boundary step, smallest single edge (LSB) | at least 0 | -0.12 to 1.62 (0.63, 0.51) | -0.70 to 1.76 (0.44, 0.68) | -1.47 to 1.60 (-0.20, 0.92) | 0.59 to 1.82 (1.12, 0.45), 5 samples |
+| fine DNL, mean of edges (LSB) | 0.6 | 0.09 to 0.36 (0.24, 0.08) | 0.12 to 0.42 (0.28, 0.10) | 0.12 to 0.49 (0.31, 0.11) | 0.06 to 0.32 (0.21, 0.07) |
+| fine DNL, single edge (LSB) | 0.6 | 0.23 to 0.61 (0.43, 0.11) | 0.23 to 0.70 (0.50, 0.14) | 0.30 to 0.87 (0.57, 0.16) | 0.20 to 0.50 (0.37, 0.09) |
+| boundary step, smallest mean (LSB) | at least 0.2 | 0.29 to 2.08 (1.05, 0.58) | -0.06 to 2.05 (0.81, 0.69) | -0.74 to 1.94 (0.30, 0.82) | 0.61 to 2.12 (1.30, 0.48) |
+| boundary step, largest mean (LSB) | at most 1.8 | 0.40 to 2.52 (1.49, 0.60) | 0.03 to 2.50 (1.27, 0.68) | -0.44 to 2.03 (0.83, 0.75) | 0.82 to 2.64 (1.75, 0.54) |
+| boundary step, smallest single edge (LSB) | at least 0 | -0.12 to 1.62 (0.63, 0.51) | -0.70 to 1.76 (0.44, 0.68) | -1.47 to 1.60 (-0.20, 0.92) | 0.17 to 1.82 (1.02, 0.45) |
 
-Four of these rows are unmet and stand in `signoff/pending` with their figures: the fine step exceeds 12 ps on one sample at ss_hot and at ss_cold, the single-edge DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold, and the boundary steps leave the window of 0.2 to 1.8 LSB, and go negative for single edges, on some samples at every corner. The design notes (Boundary step under mismatch) give the budget by part with runs that isolate each part, and three recorded attempts. Resizing the tap path cut its share of the 7 to 8 step's sigma at ss_cold from 15.5 to 4.2 ps, and balancing the line cells for each edge made the nominal single-edge steps agree. What remains is the fine line's own mismatch, about 0.6 LSB of boundary sigma at ss_cold, which would need about eleven times the line's input-pair area and so more than the core power row allows. The cure is a calibrated mode (a fine range longer than one coarse step and a per-pin trim table), which is not built.
+Five of these rows are unmet and stand in `signoff/pending` with their figures: the fine step exceeds 12 ps on one sample at ss_hot and at ss_cold, the single-edge DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold, and the boundary steps leave the window of 0.2 to 1.8 LSB, and go negative for single edges, on some samples at every corner. The design notes (Boundary step under mismatch) give the budget by part with runs that isolate each part, and three recorded attempts. Resizing the tap path cut its share of the 7 to 8 step's sigma at ss_cold from 15.5 to 4.2 ps, and balancing the line cells for each edge made the nominal single-edge steps agree. What remains is the fine line's own mismatch, about 0.6 LSB of boundary sigma at ss_cold, which would need about eleven times the line's input-pair area and so more than the core power row allows. The cure is a calibrated mode (a fine range longer than one coarse step and a per-pin trim table), which is not built.
 
 The specification judges the fine DNL on schematic transistors, and the sign-off configuration on the extracted line. The fine bench's 20 samples at ss_cold with `--schematic` gave a worst DNL of 0.665 LSB (one sample over 0.6) and a worst single-edge DNL of 1.06 LSB, with a nominal step of 7.93 ps, because that schematic carries none of the drawn wire and each multi-finger device draws one sample of the kit's size-independent L and W errors. This also stands in `signoff/pending`.
 
@@ -65,9 +68,9 @@ The sweep puts the path from pin to pad at 2.37 ns for code 0 at tt, with a mean
 
 The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 1.95 to 6.3 ns, holds the fastest P0 above (2.18 ns at ff_cold) and the slowest P7 below (5.43 ns at ss_hot), and its lower bound stays above a third of the slowest period (1.81 ns). The lower bound was 2.2 ns until the resized line took P0 at ff_cold below it, which a review of the resized cells found. Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate and the ring clock at 2.0 ns, below the fastest ring period: 1.503 ns of setup slack, 0.112 ns of hold slack and 0 route violations (a `make flow` run after the CI run, which timed the ring clock at 2.2 ns). Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
 
-The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 23.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. A `signoff run` of that configuration on the present cells, outside CI, gave a fine step of 6.28 ps at tt, 10.17 at ss_hot, 10.49 at ss_cold and 4.09 at ff_cold for the line alone on its extracted layout, and DRC and LVS passed; its layout fault was not run there. Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
+The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 23.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the CI run of 6a2f3bd it gave a fine step of 6.28 ps at tt, 10.17 at ss_hot, 10.49 at ss_cold and 4.09 at ff_cold for the line alone on its extracted layout, DRC and LVS passed, and the layout fault was caught (SIGNOFF PASS). Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
-Four faults are planted, each a patch applied to a copy. The CI run of dec49c4 caught every one, and in the run of 336b813 they had not run when this page was written: the line cells, the coarse line's dummy cell included, without their keepers (idle_error), tap 4 of the tap mux at one finger against four and six (boundary_step_max; with the earlier two-finger taps, on a patched copy at tt, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
+Four faults are planted, each a patch applied to a copy, and the CI run of 6a2f3bd caught every one: the line cells, the coarse line's dummy cell included, without their keepers (idle_error), tap 4 of the tap mux at one finger against four and six (boundary_step_max; with the earlier two-finger taps, on a patched copy at tt, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
 
 The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`, now on the present cells. Every printed crossing figure meets its limit. The idle bench at fs_hot still stops with a time step too small at the instant it switches to its long idle step, so that corner has no idle figure, and it stands in `signoff/pending`.
 
@@ -108,18 +111,20 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 336b813 ran beside other simulations at the lowest priority, so its wall times below are upper bounds. It had not finished when this page was written. Wall time of each run, one ngspice thread a run, with the KLU solver:
+The clean-clone `.ci/run` of commit 6a2f3bd, with an empty HOME, took 94 minutes from start to its last line: 69 minutes for the spec rows of `signoff/anchron.toml`, 24 minutes for its three planted faults and about one minute for `signoff/anchron_fine.toml`. Wall time of each run, one ngspice thread a run, with the KLU solver (from the run folders' file times). Up to three other simulations at a lower priority ran beside its co-simulation and fault runs, so the wall times of those are upper bounds:
 
-| bench | runs in CI | wall time of one run |
-|---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal | up to 3.5 min, 237 core-minutes in all |
-| boundary_mc | 40 (10 mismatch samples at four corners) and 4 nominal | up to 4.3 min, 130 core-minutes for 40 of its 44 runs |
-| boundary | 4, and 4 more under the planted tap fault | up to 15.9 min |
-| pin | 4 | up to 4.7 min |
-| ring | 4 | up to 17.3 min |
-| sweep | 1 (tt), with its own block runs and fit, now at a 10 ps step | 16.2 min in five processes, 2827 s of CPU |
-| model | 4, block runs, fit and the model in Icarus | up to 9.2 min |
-| logic | 1, and 1 more under the planted logic fault | 1.4 min |
-| flow | 1 | 10.2 min on two cores |
+| bench | runs in CI | wall time | sum of run times |
+|---|---|---|---|
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal, one transient a run | up to 1.6 min | 106 min |
+| boundary_mc | 40 (10 mismatch samples at four corners), one transient a run | up to 2.7 min | 74 min |
+| cosim | 4 | up to 26.0 min (ff_cold) | 76 min |
+| idle | 4, and 4 more under the planted keeper fault | up to 14.9 min | 58 min |
+| ring | 4 | up to 13.4 min | 50 min |
+| boundary | 4, and 4 more under the planted tap fault | up to 11.9 min | 40 min |
+| model | 4, block runs, fit and the model in Icarus | up to 8.5 min | 28 min |
+| sweep | 1 (tt), with its own block runs and fit, at a 10 ps step | 18.2 min in five processes | |
+| pin | 4 | up to 3.3 min | 13 min |
+| flow | 1 | 8.2 min on two cores | |
+| logic | 1, and 1 more under the planted logic fault | 1.4 min | |
 
-The fine and short boundary benches are the largest costs. A one-transient form of each, which reproduces every delay of today's decks within 0.006 ps at the four corners and saves 25 to 45 % of the fine bench's CPU, is kept in the history (the merge that keeps the lean decks) and not yet taken into the tree, because it was not run under mismatch in CI. The previous CI run (commit dec49c4) took 61.3 minutes against the 30 minutes the project aims at, and the new mismatch rows, the idle bench's third code and the sweep's 10 ps step add to it. The `minutes` of the sweep is set to 30.
+The fine and boundary_mc benches now run each sample's codes in one transient, which took the fine bench's summed run time from 237 minutes (the CI run of 336b813, beside other jobs) to 106. The run is still about three times the 30 minutes that the project aims at. Its longest single runs, the co-simulation at ff_cold (26 minutes, the fastest ring and so the most edges in its fixed window) and the idle runs under the keeper fault, set the floor, and the mismatch runs set most of the CPU. The `minutes` of the sweep is 30 and of the co-simulation 60.
