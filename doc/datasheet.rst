@@ -124,7 +124,7 @@ Operating conditions
 
 The code pins are static. A code may change only while in has been still for longer than the delay from in to pad, which reached 4.78 ns at code 63 and ss_hot in the model of the cells before the last resize (CI run of dec49c4). A coarse code that moves while an edge travels in the coarse line can cut that edge in two.
 
-A fine code change needs about 6 ns before the first rising edge meets 0.1 LSB. The table gives the error of the first edge of each sense after a change, against the settled edge with the same history, at ss_hot for the worst change (code 7 to 0). A negative error is an early edge.
+A fine code change needs 6 to 8 ns before the first rising edge meets 0.1 LSB. The table gives the error of the first edge of each sense after a change, against the settled edge with the same history, at ss_hot for the worst change (code 7 to 0). A negative error is an early edge.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +152,9 @@ A fine code change needs about 6 ns before the first rising edge meets 0.1 LSB. 
      - -0.3
      - 0.0
 
-A coarse change alone (0 to 56) moved no edge by more than 0.01 ps, even 1 ns after the change. Rising edges after a fine change come within 0.1 LSB (1.05 ps) 6 ns after the change and within 0.05 ps after 11 ns. The tail decays with a time constant of about 1.5 ns (from the errors at 4, 6 and 8 ns), close to the 1.4 ns with which the keeper of a newly disabled line cell restores its inner node at ss_hot (found on the cells before the last resize). We therefore read it as the keepers' recovery rather than the decoder's enable buffers, and stronger enable buffers were not tried. (``make settle`` on the present cells, ss_hot, fine line extracted, other blocks schematic, ``doc/settle.rst``.)
+A coarse change alone (0 to 56) moved no edge by more than 0.01 ps, even 1 ns after the change. Rising edges after a fine change come within 0.1 LSB (1.05 ps) 6 ns after the change for most changes, and 8 ns after it for 7 to 0, whose error at 6 ns is 1.05 ps, just over the line. The error is still 0.11 ps 10 ns after the change and below 0.05 ps from about 13 ns. The tail decays with a time constant of about 1.5 ns (from the errors at 4, 6 and 8 ns), close to the 1.4 ns with which the keeper of a newly disabled line cell restores its inner node at ss_hot (found on the cells before the last resize). We therefore read it as the keepers' recovery rather than the decoder's enable buffers, and stronger enable buffers were not tried. (``make settle`` on the present cells, ss_hot, fine line extracted, other blocks schematic, ``doc/settle.rst``.)
 
-The shortest pulse on in is 2.5 ns. At that pulse width the delay depends little on the data. With PRBS7 at 2.5 ns per bit, the spread of the delays of each sense at code 36 is 0.89 ps at tt, 3.92 ps at ss_hot, 1.47 ps at ss_cold and 0.15 ps at ff_cold (0.14, 0.38, 0.14 and 0.04 LSB), and at code 0 it is 0.63, 3.13, 1.07 and 0.11 ps. The early edge is the one after a single bit, because the line cells' keepers and the level shifter have not yet recovered. Shorter pulses are outside the specification and cost more: at ss_hot and code 36 the spread grows to 5.59 ps at 2.0 ns per bit, 12.8 ps at 1.5 ns and 34.1 ps at 1.25 ns (3.3 LSB), and at 1.0 ns per bit 38 of the 64 pad edges do not swing fully. The minimum pulse width is therefore 2.5 ns. (``make pattern`` on the present cells, fine line extracted, other blocks schematic, ``doc/pattern.rst``.)
+The shortest pulse on in is 2.5 ns. At that pulse width the delay depends little on the data. With PRBS7 at 2.5 ns per bit, the larger spread of the two senses' delays at code 36 is 0.92 ps at tt (falling edges), 3.92 ps at ss_hot, 1.47 ps at ss_cold and 0.15 ps at ff_cold (0.14, 0.38, 0.14 and 0.04 LSB, rising edges except at tt), and at code 0 it is 0.63, 3.13, 1.07 and 0.11 ps. The early edge is the one after a single bit, because the line cells' keepers and the level shifter have not yet recovered. Shorter pulses are outside the specification and cost more: at ss_hot and code 36 the spread grows to 5.59 ps at 2.0 ns per bit, 12.8 ps at 1.5 ns and 34.1 ps at 1.25 ns (3.3 LSB), and at 1.0 ns per bit 38 of the 64 pad edges do not swing fully. The minimum pulse width is therefore 2.5 ns. (``make pattern`` on the present cells, fine line extracted, other blocks schematic, ``doc/pattern.rst``.)
 
 The sign-off corners combine these ranges as below. The crossings of process and temperature (sf, fs and ff at the ends of the range) were run outside CI and are listed under Open items.
 
