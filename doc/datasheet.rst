@@ -361,15 +361,15 @@ The figures below come from the clean-clone ``.ci/run`` of commit 6a2f3bd, whose
      - 0.42
      - 0.49
      - 0.33
-     - 0.11 LSB (ss_cold)
-   * - boundary step, smallest, nominal (LSB)
+     - met on the CI run's samples only (Open items)
+   * - boundary step from in to fine line output, smallest, nominal (LSB)
      - at least 0.2
      - 1.27
      - 1.01
      - 0.41
      - 1.54
-     - 0.21 LSB (ss_cold)
-   * - boundary step, largest, nominal (LSB)
+     - 0.21 LSB (ss_cold) at the fine line's output
+   * - boundary step from in to fine line output, largest, nominal (LSB)
      - at most 1.8
      - 1.31
      - 1.06
@@ -503,6 +503,8 @@ The figures below come from the clean-clone ``.ci/run`` of commit 6a2f3bd, whose
      - 0.27
      - met at tt, where it is judged
 
+The core power row covers the delay cell alone. The self-test logic also draws from vdd, on ref_clk in every mode, and is not included.
+
 Every sampled figure is given as the range of its samples, with their mean and sigma in parentheses. The boundary rows use a short bench at codes 0, 7, 8, 15 and 16, whose ten samples at ff_cold had not all run.
 
 .. list-table::
@@ -533,24 +535,26 @@ Every sampled figure is given as the range of its samples, with their mean and s
      - 0.23 to 0.70 (0.50, 0.14)
      - 0.30 to 0.87 (0.57, 0.16)
      - 0.20 to 0.50 (0.37, 0.09)
-   * - boundary step, smallest mean (LSB)
+   * - boundary step from in to fine line output, smallest mean (LSB)
      - at least 0.2
      - 0.29 to 2.08 (1.05, 0.58)
      - -0.06 to 2.05 (0.81, 0.69)
      - -0.74 to 1.94 (0.30, 0.82)
      - 0.61 to 2.12 (1.30, 0.48)
-   * - boundary step, largest mean (LSB)
+   * - boundary step from in to fine line output, largest mean (LSB)
      - at most 1.8
      - 0.40 to 2.52 (1.49, 0.60)
      - 0.03 to 2.50 (1.27, 0.68)
      - -0.44 to 2.03 (0.83, 0.75)
      - 0.82 to 2.64 (1.75, 0.54)
-   * - boundary step, smallest single edge (LSB)
+   * - boundary step from in to fine line output, smallest single edge (LSB)
      - at least 0
      - -0.12 to 1.62 (0.63, 0.51)
      - -0.70 to 1.76 (0.44, 0.68)
      - -1.47 to 1.60 (-0.20, 0.92)
      - 0.17 to 1.82 (1.02, 0.45)
+
+The boundary rows are measured from in to the fine line's output. The level shifter and driver add a delay that grows with the fine code and falls back at each boundary, so at the pad every boundary step is smaller than these figures, most at ss_cold.
 
 The fine-step sigma row is judged at tt. Its figures at the other corners are the standard deviation of the same run's 20 samples there. The model's INL uses the LSB and line defined under Delay and linearity. The model's worst error against the sweep is 1.36 ps, at code 17.
 
@@ -564,7 +568,7 @@ The items below are still open, and no release is cut while they are.
 - The fine step exceeds 12 ps on one of 20 mismatch samples at ss_hot (13.04 ps) and at ss_cold (13.61 ps).
 - The single-edge fine DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold (worst 0.87 LSB at ss_cold).
 - The coarse boundary steps leave the window of 0.2 to 1.8 LSB on some of ten mismatch samples at every corner, and single-edge steps go negative, so the delay of one edge is not monotonic on every die. The fine line's own mismatch sets most of it, and the cure is a calibrated mode with a per-pin trim table.
-- On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line, which is built, it stays at 0.49 LSB.
+- On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line the CI run's 20 samples stay at 0.49 LSB, and other draws of samples exceed 0.6 LSB on some dies at ss_cold, so the row is unmet on either view.
 - The coarse line and the tap mux are schematics with estimated wire loads, and the boundary rows must hold again once they are drawn.
 - The A-to-B lag of the coarse line at t0 and t1 reaches 0.51 LSB (tt), against the design's aim of 0.2 LSB. Every boundary step of the nominal circuit stays within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold.
 - The idle testbench at the fs_hot crossing stops with a time step too small, so that crossing has no idle figure.

@@ -172,3 +172,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - medium
      - Code 63 is added to the idle bench. If it passes 0.5 LSB on the drawn coarse line, the fast cell's keepers are scaled with its enable pair.
      - idle bench at the four corners
+   * - 26
+     - Documents gave fine-line-output boundary steps as pad figures, a DNL margin resting on one mismatch draw, no scope for core power, and old model defaults as the present fit.
+     - medium
+     - Each statement names its scope.
+     - no run

@@ -47,7 +47,7 @@ For each edge of the pin, the delay of code 8t + f (tap t, fine code f) is
 
     D = L + (C\ :sub:`1` + ... + C\ :sub:`t`) + B\ :sub:`t` + sum over stages j < f of (S\ :sub:`j` - F\ :sub:`j`)
 
-with B\ :sub:`0` = 0. The parameters come from a plain text file named by the plusarg ``+anchron_params=PATH``, one ``name value`` a line, which must give each of the 61 parameters exactly once. Without the plusarg the model keeps typical values from the fit at tt, evened out over taps and stages.
+with B\ :sub:`0` = 0. The parameters come from a plain text file named by the plusarg ``+anchron_params=PATH``, one ``name value`` a line, which must give each of the 61 parameters exactly once. Without the plusarg the model keeps the values of an earlier circuit, which do not match the present cells, so a bench must always give a parameter file.
 
 .. list-table::
    :header-rows: 1

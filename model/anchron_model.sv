@@ -26,8 +26,8 @@ module anchron_model (input wire in, input wire [5:0] code, input wire pin_en, i
 
   localparam integer PARAMETERS = 3 + 2 * (1 + 7 + 7 + 7 + 7);
 
-  // typical defaults: the model bench's fit at tt with the fine line extracted, evened out
-  // over taps and stages
+  // These defaults come from an earlier circuit and do not match the present cells, so a
+  // bench must always give a parameter file.
   initial begin : defaults
     integer falling, index;
     latency_ps[0] = 2524.8;

@@ -27,9 +27,9 @@ The figures below come from the clean-clone `.ci/run` of commit 6a2f3bd, which h
 |---|---|---|---|---|---|---|
 | pad edges missed at 200 MHz, codes 0, 7, 56, 63 | 0 | 0 | 0 | 0 | 0 | met |
 | fine step, nominal (ps) | 1.5 to 12 | 6.31 | 10.19 | 10.47 | 4.11 | 1.53 ps (ss_cold) |
-| worst fine DNL, mean of edges, 20 mismatch samples (LSB) | 0.6 | 0.36 | 0.42 | 0.49 | 0.33 | 0.11 LSB (ss_cold) |
-| boundary step, smallest, nominal (LSB) | at least 0.2 | 1.27 | 1.01 | 0.41 | 1.54 | 0.21 LSB (ss_cold) |
-| boundary step, largest, nominal (LSB) | at most 1.8 | 1.31 | 1.06 | 0.68 | 1.60 | 0.20 LSB (ff_cold) |
+| worst fine DNL, mean of edges, 20 mismatch samples (LSB) | 0.6 | 0.36 | 0.42 | 0.49 | 0.33 | met on the CI run's samples only (datasheet, Open items) |
+| boundary step from in to fine line output, smallest, nominal (LSB) | at least 0.2 | 1.27 | 1.01 | 0.41 | 1.54 | 0.21 LSB (ss_cold) at the fine line's output |
+| boundary step from in to fine line output, largest, nominal (LSB) | at most 1.8 | 1.31 | 1.06 | 0.68 | 1.60 | 0.20 LSB (ff_cold) |
 | largest A-to-B lag at t0 and t1 (LSB) | | 0.51 | 0.27 | 0.43 | 0.49 | |
 | rise minus fall at the pad, worst code (ps) | 80 | 45.4 | 28.0 | 47.9 | 49.7 | 30.3 ps (ff_cold) |
 | core power at 200 MHz (mW) | 0.6 at tt | 0.584 | 0.454 | 0.450 | 0.745 | 0.016 mW (tt) |
@@ -49,6 +49,8 @@ The figures below come from the clean-clone `.ci/run` of commit 6a2f3bd, which h
 | model's INL over 64 codes (LSB, stretch) | 1 | 0.11 | 0.16 | not measured | 0.29 | met where measured |
 | fine-step sigma, 20 mismatch samples (ps, stretch) | 0.5 | 0.47 | 0.89 | 1.00 | 0.27 | met at tt, where it is judged |
 
+The core power row covers the delay cell alone. The self-test logic also draws from vdd, on ref_clk in every mode, and is not included.
+
 Every die has its own mismatch, and each pad edge is delayed on its own. The project's own rows therefore hold the fine step and the DNL of each edge alone on every one of the fine bench's 20 samples, and the boundary steps on every one of ten samples of a short boundary bench (codes 0, 7, 8, 15 and 16: the 7 to 8 step and the nominal circuit's smallest step, 15 to 16). Each cell gives the range of the samples, then their mean and sigma.
 
 | figure, every sample | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -56,13 +58,15 @@ Every die has its own mismatch, and each pad edge is delayed on its own. The pro
 | fine step (ps) | 1.5 to 12 | 5.64 to 7.84 (6.22, 0.47) | 8.89 to 13.04 (10.04, 0.89) | 9.01 to 13.61 (10.32, 1.00) | 3.74 to 5.00 (4.06, 0.27) |
 | fine DNL, mean of edges (LSB) | 0.6 | 0.09 to 0.36 (0.24, 0.08) | 0.12 to 0.42 (0.28, 0.10) | 0.12 to 0.49 (0.31, 0.11) | 0.06 to 0.32 (0.21, 0.07) |
 | fine DNL, single edge (LSB) | 0.6 | 0.23 to 0.61 (0.43, 0.11) | 0.23 to 0.70 (0.50, 0.14) | 0.30 to 0.87 (0.57, 0.16) | 0.20 to 0.50 (0.37, 0.09) |
-| boundary step, smallest mean (LSB) | at least 0.2 | 0.29 to 2.08 (1.05, 0.58) | -0.06 to 2.05 (0.81, 0.69) | -0.74 to 1.94 (0.30, 0.82) | 0.61 to 2.12 (1.30, 0.48) |
-| boundary step, largest mean (LSB) | at most 1.8 | 0.40 to 2.52 (1.49, 0.60) | 0.03 to 2.50 (1.27, 0.68) | -0.44 to 2.03 (0.83, 0.75) | 0.82 to 2.64 (1.75, 0.54) |
-| boundary step, smallest single edge (LSB) | at least 0 | -0.12 to 1.62 (0.63, 0.51) | -0.70 to 1.76 (0.44, 0.68) | -1.47 to 1.60 (-0.20, 0.92) | 0.17 to 1.82 (1.02, 0.45) |
+| boundary step from in to fine line output, smallest mean (LSB) | at least 0.2 | 0.29 to 2.08 (1.05, 0.58) | -0.06 to 2.05 (0.81, 0.69) | -0.74 to 1.94 (0.30, 0.82) | 0.61 to 2.12 (1.30, 0.48) |
+| boundary step from in to fine line output, largest mean (LSB) | at most 1.8 | 0.40 to 2.52 (1.49, 0.60) | 0.03 to 2.50 (1.27, 0.68) | -0.44 to 2.03 (0.83, 0.75) | 0.82 to 2.64 (1.75, 0.54) |
+| boundary step from in to fine line output, smallest single edge (LSB) | at least 0 | -0.12 to 1.62 (0.63, 0.51) | -0.70 to 1.76 (0.44, 0.68) | -1.47 to 1.60 (-0.20, 0.92) | 0.17 to 1.82 (1.02, 0.45) |
+
+The boundary rows are measured from in to the fine line's output. The level shifter and driver add a delay that grows with the fine code and falls back at each boundary, so at the pad every boundary step is smaller than these figures, most at ss_cold.
 
 Five of these rows are unmet and stand in `signoff/pending` with their figures: the fine step exceeds 12 ps on one sample at ss_hot and at ss_cold, the single-edge DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold, and the boundary steps leave the window of 0.2 to 1.8 LSB, and go negative for single edges, on some samples at every corner. The design notes (Boundary step under mismatch) give the budget by part with runs that isolate each part, and three recorded attempts. Resizing the tap path cut its share of the 7 to 8 step's sigma at ss_cold from 15.5 to 4.2 ps, and balancing the line cells for each edge made the nominal single-edge steps agree. What remains is the fine line's own mismatch, about 0.6 LSB of boundary sigma at ss_cold, which would need about eleven times the line's input-pair area and so more than the core power row allows. The cure is a calibrated mode (a fine range longer than one coarse step and a per-pin trim table), which is not built.
 
-The specification judges the fine DNL on schematic transistors, and the sign-off configuration on the extracted line. The fine bench's 20 samples at ss_cold with `--schematic` gave a worst DNL of 0.665 LSB (one sample over 0.6) and a worst single-edge DNL of 1.06 LSB, with a nominal step of 7.93 ps, because that schematic carries none of the drawn wire and each multi-finger device draws one sample of the kit's size-independent L and W errors. This also stands in `signoff/pending`.
+The specification judges the fine DNL on schematic transistors, and the sign-off configuration on the extracted line. The fine bench's 20 samples at ss_cold with `--schematic` gave a worst DNL of 0.665 LSB (one sample over 0.6) and a worst single-edge DNL of 1.06 LSB, with a nominal step of 7.93 ps, because that schematic carries none of the drawn wire and each multi-finger device draws one sample of the kit's size-independent L and W errors. On the extracted line the CI run's 20 samples stay at 0.49 LSB, but other draws of samples also exceed 0.6 LSB on some dies at ss_cold. This also stands in `signoff/pending`.
 
 The sweep puts the path from pin to pad at 2.37 ns for code 0 at tt, with a mean step of 6.57 ps over the 63 steps, and the model's worst error is 1.36 ps, at code 17. The sweep and the model's pin-mode fit now run at a 10 ps step (see the design notes). The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0, 56 and 63. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
 
