@@ -554,7 +554,7 @@ Every sampled figure is given as the range of its samples, with their mean and s
      - -1.47 to 1.60 (-0.20, 0.92)
      - 0.17 to 1.82 (1.02, 0.45)
 
-The boundary rows are measured from in to the fine line's output. The level shifter and driver add a delay that grows with the fine code and falls back at each boundary, so at the pad every boundary step is smaller than these figures, most at ss_cold.
+The boundary rows are measured from in to the fine line's output. The level shifter and driver add a delay that grows with the fine code and falls back at each boundary, so at the pad every boundary step is smaller than these figures, most at ss_cold (whole-cell runs outside the repository, fine line extracted, 5 pF on the pad).
 
 The fine-step sigma row is judged at tt. Its figures at the other corners are the standard deviation of the same run's 20 samples there. The model's INL uses the LSB and line defined under Delay and linearity. The model's worst error against the sweep is 1.36 ps, at code 17.
 
@@ -568,7 +568,7 @@ The items below are still open, and no release is cut while they are.
 - The fine step exceeds 12 ps on one of 20 mismatch samples at ss_hot (13.04 ps) and at ss_cold (13.61 ps).
 - The single-edge fine DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold (worst 0.87 LSB at ss_cold).
 - The coarse boundary steps leave the window of 0.2 to 1.8 LSB on some of ten mismatch samples at every corner, and single-edge steps go negative, so the delay of one edge is not monotonic on every die. The fine line's own mismatch sets most of it, and the cure is a calibrated mode with a per-pin trim table.
-- On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line the CI run's 20 samples stay at 0.49 LSB, and other draws of samples exceed 0.6 LSB on some dies at ss_cold, so the row is unmet on either view.
+- On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line the CI run's 20 samples stay at 0.49 LSB, and other draws of samples exceed 0.6 LSB on some dies at ss_cold (20 samples of another draw, run outside the repository with the extracted line loaded as at the top level), so the row is unmet on either view.
 - The coarse line and the tap mux are schematics with estimated wire loads, and the boundary rows must hold again once they are drawn.
 - The A-to-B lag of the coarse line at t0 and t1 reaches 0.51 LSB (tt), against the design's aim of 0.2 LSB. Every boundary step of the nominal circuit stays within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold.
 - The idle testbench at the fs_hot crossing stops with a time step too small, so that crossing has no idle figure.

@@ -62,11 +62,11 @@ Every die has its own mismatch, and each pad edge is delayed on its own. The pro
 | boundary step from in to fine line output, largest mean (LSB) | at most 1.8 | 0.40 to 2.52 (1.49, 0.60) | 0.03 to 2.50 (1.27, 0.68) | -0.44 to 2.03 (0.83, 0.75) | 0.82 to 2.64 (1.75, 0.54) |
 | boundary step from in to fine line output, smallest single edge (LSB) | at least 0 | -0.12 to 1.62 (0.63, 0.51) | -0.70 to 1.76 (0.44, 0.68) | -1.47 to 1.60 (-0.20, 0.92) | 0.17 to 1.82 (1.02, 0.45) |
 
-The boundary rows are measured from in to the fine line's output. The level shifter and driver add a delay that grows with the fine code and falls back at each boundary, so at the pad every boundary step is smaller than these figures, most at ss_cold.
+The boundary rows are measured from in to the fine line's output. The level shifter and driver add a delay that grows with the fine code and falls back at each boundary, so at the pad every boundary step is smaller than these figures, most at ss_cold (whole-cell runs outside the repository, fine line extracted, 5 pF on the pad).
 
 Five of these rows are unmet and stand in `signoff/pending` with their figures: the fine step exceeds 12 ps on one sample at ss_hot and at ss_cold, the single-edge DNL exceeds 0.6 LSB on 1, 6 and 8 of 20 samples at tt, ss_hot and ss_cold, and the boundary steps leave the window of 0.2 to 1.8 LSB, and go negative for single edges, on some samples at every corner. The design notes (Boundary step under mismatch) give the budget by part with runs that isolate each part, and three recorded attempts. Resizing the tap path cut its share of the 7 to 8 step's sigma at ss_cold from 15.5 to 4.2 ps, and balancing the line cells for each edge made the nominal single-edge steps agree. What remains is the fine line's own mismatch, about 0.6 LSB of boundary sigma at ss_cold, which would need about eleven times the line's input-pair area and so more than the core power row allows. The cure is a calibrated mode (a fine range longer than one coarse step and a per-pin trim table), which is not built.
 
-The specification judges the fine DNL on schematic transistors, and the sign-off configuration on the extracted line. The fine bench's 20 samples at ss_cold with `--schematic` gave a worst DNL of 0.665 LSB (one sample over 0.6) and a worst single-edge DNL of 1.06 LSB, with a nominal step of 7.93 ps, because that schematic carries none of the drawn wire and each multi-finger device draws one sample of the kit's size-independent L and W errors. On the extracted line the CI run's 20 samples stay at 0.49 LSB, but other draws of samples also exceed 0.6 LSB on some dies at ss_cold. This also stands in `signoff/pending`.
+The specification judges the fine DNL on schematic transistors, and the sign-off configuration on the extracted line. The fine bench's 20 samples at ss_cold with `--schematic` gave a worst DNL of 0.665 LSB (one sample over 0.6) and a worst single-edge DNL of 1.06 LSB, with a nominal step of 7.93 ps, because that schematic carries none of the drawn wire and each multi-finger device draws one sample of the kit's size-independent L and W errors. On the extracted line the CI run's 20 samples stay at 0.49 LSB, but other draws of samples also exceed 0.6 LSB on some dies at ss_cold (20 samples of another draw, run outside the repository with the extracted line loaded as at the top level). This also stands in `signoff/pending`.
 
 The sweep puts the path from pin to pad at 2.37 ns for code 0 at tt, with a mean step of 6.57 ps over the 63 steps, and the model's worst error is 1.36 ps, at code 17. The sweep and the model's pin-mode fit now run at a 10 ps step (see the design notes). The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0, 56 and 63. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
 
