@@ -11,6 +11,7 @@ import numpy as np
 
 from anchron.bench import corner_inputs
 from anchron import figures as fig
+from anchron import fingers
 from anchron import logic
 from anchron.waves import MeasureError, crossings, read_wrdata
 
@@ -351,6 +352,7 @@ def main():
     header, netlist, folder = inputs
     try:
         compile_controller(folder)
+        netlist = fingers.nominal_netlist(header, netlist, folder)
         deck = write_deck(folder, header, netlist)
         text, cpu = run_ngspice(folder, deck)
         supplies = fig.read_figures(text)

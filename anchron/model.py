@@ -9,6 +9,7 @@ import numpy as np
 
 from anchron.bench import corner_inputs
 from anchron import figures as fig
+from anchron import fingers
 from anchron.waves import MeasureError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,9 +97,11 @@ Rsource source in 50
 Vpin_en pin_en 0 0
 Vpark_b park_b 0 0
 Vring_en ring_en 0 pwl(0 0 {on}n 0 {on_end}n {{vdd}})
-Vfine c0 0 pwl(0 0 {switch}n 0 {switch_end}n {{vdd}})
-Vc1 c1 c0 0
-Vc2 c2 c0 0
+* Each code pin has a source of its own. With c1 and c2 tied to c0 through 0 V sources,
+* gmin and source stepping failed on the operating point.
+Vc0 c0 0 pwl(0 0 {switch}n 0 {switch_end}n {{vdd}})
+Vc1 c1 0 pwl(0 0 {switch}n 0 {switch_end}n {{vdd}})
+Vc2 c2 0 pwl(0 0 {switch}n 0 {switch_end}n {{vdd}})
 Vc3 c3 0 {{vdd}}
 Vc4 c4 0 {{vdd}}
 Vc5 c5 0 {{vdd}}
@@ -548,6 +551,7 @@ def main():
         return 2
     header, netlist, folder = inputs
     try:
+        netlist = fingers.nominal_netlist(header, netlist, folder)
         params, report = fit_corner(folder, header, netlist)
         write_parameters(folder / "anchron_params.txt", params)
         delays = run_model(folder, folder / "anchron_params.txt")

@@ -19,6 +19,7 @@ from pathlib import Path
 
 from anchron.bench import corner_inputs
 from anchron import figures as fig
+from anchron import fingers
 from anchron import model
 from anchron.waves import MeasureError
 
@@ -102,6 +103,11 @@ def main():
     started = model.child_cpu_s()
     processes = max(int(os.environ.get("ANCHRON_PROCESSES", PROCESSES)), 1)
     top = Path("cells/anchron.spice").resolve()
+    try:
+        netlist = fingers.nominal_netlist(header, netlist, folder)
+    except MeasureError as error:
+        print(f"anchron.sweep: {error}", file=sys.stderr)
+        return 1
 
     # the pad must reach 90 % of vddio in each half period, so the period is
     # set from the slow corners' latency

@@ -29,12 +29,14 @@ Rsource source in 50
 Vpin_en pin_en 0 pwl(0 {vdd} 61.3n {vdd} 61.4n 0 201.3n 0 201.4n {vdd})
 Vpark_b park_b 0 pwl(0 {vdd} 61.3n {vdd} 61.4n 0 241.3n 0 241.4n {vdd})
 Vring_en ring_en 0 pwl(0 0 81.3n 0 81.4n {vdd} 181.3n {vdd} 181.4n 0)
-Vfine c0 0 pwl(0 0 21n 0 21.1n {vdd} 42n {vdd} 42.1n 0 131.3n 0 131.4n {vdd} 191.3n {vdd} 191.4n 0)
-Vc1 c1 c0 0
-Vc2 c2 c0 0
-Vcoarse c3 0 pwl(0 {vdd} 42n {vdd} 42.1n 0 71.3n 0 71.4n {vdd} 191.3n {vdd} 191.4n 0)
-Vc4 c4 c3 0
-Vc5 c5 c3 0
+* Each code pin has a source of its own. Code pins tied through 0 V sources made the
+* operating point of the same circuit fail in another deck.
+Vc0 c0 0 pwl(0 0 21n 0 21.1n {vdd} 42n {vdd} 42.1n 0 131.3n 0 131.4n {vdd} 191.3n {vdd} 191.4n 0)
+Vc1 c1 0 pwl(0 0 21n 0 21.1n {vdd} 42n {vdd} 42.1n 0 131.3n 0 131.4n {vdd} 191.3n {vdd} 191.4n 0)
+Vc2 c2 0 pwl(0 0 21n 0 21.1n {vdd} 42n {vdd} 42.1n 0 131.3n 0 131.4n {vdd} 191.3n {vdd} 191.4n 0)
+Vc3 c3 0 pwl(0 {vdd} 42n {vdd} 42.1n 0 71.3n 0 71.4n {vdd} 191.3n {vdd} 191.4n 0)
+Vc4 c4 0 pwl(0 {vdd} 42n {vdd} 42.1n 0 71.3n 0 71.4n {vdd} 191.3n {vdd} 191.4n 0)
+Vc5 c5 0 pwl(0 {vdd} 42n {vdd} 42.1n 0 71.3n 0 71.4n {vdd} 191.3n {vdd} 191.4n 0)
 
 Xdut in pad c0 c1 c2 c3 c4 c5 pin_en ring_en park_b ring_clk vdd 0 vddio 0 anchron
 

@@ -149,7 +149,7 @@ def fine_step(run, corner):
 
 
 def idle_error(run, corner):
-    path = run / "spec" / "idle" / corner / "post.log"
+    path = run / "spec" / "idle" / corner / "command.log"
     return need(log_figures(path), "error_lsb", path)
 
 

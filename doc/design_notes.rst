@@ -275,8 +275,11 @@ Short boundary bench
 
   In its first version the stop for the measured fall was armed while out_n had not yet followed a warm-up fine_out edge that came 0.56 ns before the wake-up (ss_cold). The stop fired at once, the measured period ran at long steps, and the delays of codes 0, 7 and 8 came out 88 to 173 ps long. Both benches now wait for out_n before they arm that stop, and a window with a step over 10 ps ends the run with an error.
 
+Fingers of the extracted line
+  Magic extracts every finger of the fine line as a device of its own, 702 devices where the schematic has one multi-finger device per position, and the devices' model evaluation took 93 % of the CPU time of a whole-path run (ngspice's rusage, boundary deck at code 8, tt). The nominal benches therefore run on a copy of the corner's netlist in which the fingers that share all four nets, model, length and width are one device with m set to their count and their mean areas (``anchron/fingers.py``), 158 devices in all. Merging them into ng instead took 80 ps off the path delay, because the kit's device counts the junctions' gate edge of one finger only: four fingers gave 0.80 fF at the drain and one device with ng=4 gave 0.62 fF, while m=4 gave the same 0.80 fF. With m, the boundary deck at code 8 (tt, ngspice outside the repository) gave the same delays to 1 fs in 17.4 s of CPU against 36.8 s. In ``signoff sim`` at tt every figure of the model and boundary benches came out as before and the pin bench's within 1e-5 mW, the sweep gave 6.005 ps as its smallest step and 0.207 LSB of model error, and the model's block runs took 158 s of CPU against 345 s. The co-simulation moved slightly (count error 0.543 against 0.530 counts, P0 3.314 against 3.320 ns at tt), because its 200 ps step is set by the truncation error, which ngspice estimates device by device. Its CPU time at tt fell from 1322 to 820 s. The mismatch benches (fine, boundary_mc) keep every finger, because each finger draws its own mismatch and a merged device would draw one. For them the netlist stays as sign-off writes it.
+
 Model's ring run at ss_cold
-  In the clean-clone CI run of 336b813 the model's ring block run at ss_cold found no operating point: gmin and source stepping failed, and the transient that followed stopped with a time step too small at the pad. The ring bench on the same cells converged at ss_cold, from nodesets for the pin mode, while the model's run starts with the pad parked and its nodesets set for that. The cause is not found yet. The model's INL, a stretch row, has no figure at ss_cold, and the pending list says so.
+  In the clean-clone CI run of 336b813 the model's ring block run at ss_cold found no operating point: gmin and source stepping failed, and the transient that followed stopped with a time step too small at the pad. At tt the same run needed the transient operating point after all three steppings failed. The cause was the deck's code pins. Pins c1 and c2 hung on c0 through 0 V sources, as the ring bench's c1, c2, c4 and c5 did. Each pin on its own source to ground, as in the model's pin-mode run, let dynamic gmin stepping converge at once. In ngspice runs of the ring deck at tt (outside the repository, fine line extracted with its fingers merged), neither the pad's state, the tap, pin_en, the divider flops nor a 1 Gohm rshunt made the operating point converge, while the separate sources did. Every code pin of the model's ring deck and of the ring bench now has its own source. With that, ``signoff sim signoff/anchron.toml model --corner ss_cold`` gave an INL of 0.508 LSB, and at tt every model figure stayed as before.
 
 Co-simulation time-out at ff_cold
   In one clean-clone CI run the co-simulation at ff_cold was stopped by sign-off's 30-minute watchdog before it printed, while ss_hot and ss_cold finished in about 20 minutes. The window is a fixed number of reference clock cycles, and at ff_cold the ring runs fastest (2.18 ns at P0), so that corner has the most ring edges and time steps. Other simulations ran beside CI on the same cores, which stretched its wall time. The watchdog is now 60 minutes; the bench itself is unchanged.

@@ -97,7 +97,7 @@ def copy_run(tmp_path):
     return run
 
 
-@pytest.mark.parametrize("missing", ["spec/idle/ff_cold/post.log",
+@pytest.mark.parametrize("missing", ["spec/idle/ff_cold/command.log",
                                      "spec/model/ss_cold/anchron_params.txt",
                                      "spec/sweep/tt/sweep.csv"])
 def test_missing_file_fails(tmp_path, missing):
@@ -115,7 +115,7 @@ def test_missing_file_fails(tmp_path, missing):
     ("spec/model/tt/model_delays.csv", "63,2941.000,2961.000\n", ""),
     ("spec/sweep/tt/sweep.csv", "5,2535.000", "5,nan"),
     ("spec/fine/ss_hot/run.log", "fall_3_ps = 983", "fall_3_ps = 9.83e"),
-    ("spec/idle/tt/post.log", "error_lsb = 0.11", "error_lsb ="),
+    ("spec/idle/tt/command.log", "error_lsb = 0.11", "error_lsb ="),
     ("spec/model/ff_cold/anchron_params.txt", "slow_rise_ps_6 70.200000", "slow_rise_ps_6 70,2"),
 ])
 def test_garbled_value_fails(tmp_path, path, old, new):
