@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "anchron.spice"
 BENCHES = ("pin", "ring", "boundary", "idle")
 
-# A stop in the control script prints 'simulation interrupted', so that is no error here.
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|singular matrix|"
-                    r"^\s*sorry:", re.IGNORECASE)
+# A stop in the control script prints 'simulation interrupted', and the operating point's
+# Newton steps may warn of a singular matrix before gmin stepping converges; neither is an error.
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|^\s*sorry:", re.IGNORECASE)
 TOP_LINE = re.compile(r"(?im)^\s*\.include\s+cells/anchron\.spice\s*$")
 
 

@@ -43,7 +43,9 @@ def test_top_cell_twice_or_empty_deck_fails():
 
 
 def test_errors_of_a_log_but_not_its_stops():
-    log = """Note: Starting dynamic gmin stepping
+    log = """Warning: singular matrix:  check node n.xls.xmdn.nsg13_hv_nmos#SI
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
 152: condition met: stop  when v(out_p) > 2.97
 tran simulation interrupted
 doAnalyses: pause requested

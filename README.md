@@ -107,7 +107,7 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 | `rtl/` | the self-test logic, SystemVerilog |
 | `flow/` | the ORFS design files of the self-test logic: configuration, SDC and the flow's hooks |
 | `model/` | the real-number model of the cell |
-| `anchron/` | measurement scripts: the post scripts of the decks, the sweep command, the logic, flow and co-simulation bench commands, the crossing table and the pattern and settle pages |
+| `anchron/` | measurement scripts: the post scripts of the decks, the command that runs the nominal decks with the fine line's fingers merged, the sweep command, the logic, flow and co-simulation bench commands, the crossing table and the pattern and settle pages |
 | `layout/` | the Magic script that draws the fine line and decoder |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
