@@ -2,7 +2,7 @@
 # Generates the datasheet's plots (doc/datasheet_*.png) from one run folder of
 # `signoff run signoff/anchron.toml`: python3 doc/datasheet_plots.py RUNDIR OUTDIR.
 # Each PNG names its run below the plot. The committed ones were made from the run
-# folder of the clean-clone .ci/run of commit 2205693.
+# folder of the clean-clone .ci/run of commit a99424c.
 
 import argparse
 import csv

@@ -86,7 +86,7 @@ The pin-mode run feeds the sweep's pin (3.5 ns high, 7.2 ns period, 50 ohm) for 
 
 The fine line's decoder drives the enable pairs of ten- and nine-finger cells from gates near minimum size, so the enables move for a few nanoseconds after a fine code change. The first edge through the line 1.7 ns after a change came out 5 to 8 ps early at tt, and the edge after it was settled. The periods right after a fine code change (codes 28 and 47) therefore serve the taps only.
 
-The pin-mode run and the sweep both take a largest time step of 10 ps, because the sweep holds the model against its own delays, absolute delays included. A 20 ps step put every delay of the path 6 to 11 ps late and moved single steps by up to 0.8 ps (see the design notes, Sweep time step). The ring run keeps its 20 ps step, since its periods do not enter those delays.
+The pin-mode run and the sweep both take a largest time step of 10 ps, because the sweep holds the model against its own delays, absolute delays included. A 20 ps step put every delay of the path 6 to 11 ps late and moved single steps by up to 0.8 ps (see the design notes, Sweep time step). The ring run keeps its 20 ps step, since its periods do not enter those delays. Both runs simulate the corner's netlist with the extracted line's parallel fingers merged into one device each, which gives the same delays at about half the CPU time (see the design notes, Fingers of the extracted line).
 
 The ring run holds the pin off and the pad parked, sets coarse code 7 and raises ``ring_en``, with the divide-by-four on kit flip-flops loading the ring clock as in the ring bench. P0 is the first period after the start. The fine code then steps to 7 with the ring running, and P7 is the second period after that. The windows are sized from the pin-mode run's path to the line's end, so the ring run follows the pin-mode run.
 

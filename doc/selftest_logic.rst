@@ -224,7 +224,7 @@ The planted fault ``tests/faults/logic_park_before_pin.patch`` raises park_b one
 Co-simulation with the transistors
 ---------------------------------
 
-``python3 -m anchron.cosim`` (the ``cosim`` bench, at every corner) runs the RTL in Icarus inside ngspice, through XSPICE's d_cosim, around the whole transistor circuit of ``benches/cosim.sp``. The top ``benches/cosim/anchron_cosim_top.sv`` takes ref_clk, rst_n, start, code_write and ring_clk from the circuit through bridges at vdd/2 and drives the code, pin_en, ring_en and park_b back with 50 ps edges. At the product's window a count would need 164 us of ring, so the bench runs a window of 16 cycles and two discards on a 160 MHz ref_clk. That is the fastest reference at which the plausible bounds (4 and 11 counts at this window) still hold the slowest corner's P7 (4.13 counts) and the fastest P0 (10.5 counts). The step itself is below one count here and is left to the logic and ring benches.
+``python3 -m anchron.cosim`` (the ``cosim`` bench, at every corner) runs the RTL in Icarus inside ngspice, through XSPICE's d_cosim, around the whole transistor circuit of ``benches/cosim.sp``. The top ``benches/cosim/anchron_cosim_top.sv`` takes ref_clk, rst_n, start, code_write and ring_clk from the circuit through bridges at vdd/2 and drives the code, pin_en, ring_en and park_b back with 50 ps edges. At the product's window a count would need 164 us of ring, so the bench runs a window of 16 cycles and two discards on a 160 MHz ref_clk. At this window the plausible bounds are 4 and 12 counts, which hold the slowest P7 (4.58 counts at ss_hot) and the fastest P0 (11.47 counts at ff_cold) of the CI run of a99424c. The step itself is below one count here and is left to the logic and ring benches.
 
 The bench writes code 21 in normal mode, toggles the pin, starts a self-test and resets the controller 53 to 72 ns into its count at fine code 0. After the reset it writes code 21 again, toggles the pin and starts a second self-test, which runs to its exit, and then toggles the pin once more. The pin is held high through both self-tests. From the controller's printed states and the recorded waveforms it checks:
 
@@ -241,7 +241,7 @@ The bench writes code 21 in normal mode, toggles the pin, starts a self-test and
    * - failures
      - failed checks (row cosim_sequence, 0): the reset falls inside a count, the second self-test ends without a flag or restart, ring_en falls within 1 ns of the reset and of the last count's end, the ring's last edge comes before the code and pin_en move, park_b rises at least a cycle after pin_en, the code reads 21 before the first self-test, 0 after the reset and 21 after the exit, and every pin edge in normal mode reaches the pad
 
-A signoff sim run of the bench at the four corners (fine line extracted, every other block from its schematic) gave the figures below, and the clean-clone CI run of commit dec49c4 gave the same rows:
+The clean-clone CI run of commit a99424c gave the figures below at the four corners, fine line extracted with its parallel fingers merged and every other block from its schematic:
 
 .. list-table::
    :header-rows: 1
@@ -254,22 +254,22 @@ A signoff sim run of the bench at the four corners (fine line extracted, every o
      - ff_cold
      - limit
    * - P0, P7 (ns)
-     - 3.667, 3.764
-     - 5.904, 6.065
-     - 5.917, 6.078
-     - 2.402, 2.464
+     - 3.314, 3.404
+     - 5.308, 5.455
+     - 5.258, 5.409
+     - 2.180, 2.238
      -
    * - counts P0, P7
-     - 7, 6
+     - 7, 7
      - 4, 4
      - 4, 4
-     - 10, 10
+     - 11, 11
      -
    * - count_error
-     - 0.64
-     - 0.23
-     - 0.23
-     - 0.41
+     - 0.54
+     - 0.71
+     - 0.75
+     - 0.47
      - 1
    * - pad_low_ns
      - 0
@@ -284,13 +284,13 @@ A signoff sim run of the bench at the four corners (fine line extracted, every o
      - 0
      - 0
    * - CPU (s)
-     - 862
-     - 620
-     - 630
-     - 10, 10PU
+     - 768
+     - 555
+     - 636
+     - 1043
      -
 
-The periods are 0.3 to 0.7 % longer than those of the ring bench in the CI run of 2205693 (3.648 and 3.744 ns at tt). XSPICE lowers the transient's truncation tolerance trtol from 7 to 1 once an A device is present, and the bench keeps that with a 200 ps largest step. On the ring bench alone at tt those settings put P0 at 3.668 ns, against 3.648 ns at the ring bench's own 10 ps step with trtol 7. With trtol 7 and a 200 ps step the ring came out 9 % slow and the slow corners' counts fell below the plausible bound (see the design notes).
+The periods are 0.1 to 0.5 % longer than those of the ring bench in the same run (3.302 and 3.391 ns at tt). XSPICE lowers the transient's truncation tolerance trtol from 7 to 1 once an A device is present, and the bench keeps that with a 200 ps largest step. On the ring bench alone at tt, with the cells before the last resize (CI run of 2205693), those settings put P0 at 3.668 ns, against 3.648 ns at the ring bench's own 10 ps step with trtol 7. With trtol 7 and a 200 ps step the ring came out 9 % slow and the slow corners' counts fell below the plausible bound (see the design notes).
 
 Flow
 ----

@@ -21,7 +21,7 @@ Anchron is a 6-bit output-edge deskew cell for the 3.3 V octal-SPI and PWM pins 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 6a2f3bd, which holds the circuit as it stands. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The coarse line and tap mux are not drawn in this circuit: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. Its ring block run found no operating point at ss_cold, so the model's INL has no figure there (a stretch row, held in the pending list). Margins are the distance to the limit at the worst corner.
+The figures below come from the clean-clone `.ci/run` of commit a99424c, which holds the circuit as it stands. In every run the fine line and its decoder are simulated from their extracted layout, and every other block from its schematic with estimated wire loads and junction areas. The nominal benches merge the extracted line's parallel fingers into one device each, which gives the same delays at 38 to 54 % less CPU time, and the mismatch benches keep every finger, because each finger draws its own mismatch (design notes, Fingers of the extracted line). The coarse line and tap mux are not drawn in this circuit: each coarse node carries 7.9 fF of estimated wire, scaled from the extracted fine node by finger count, and the tap bus 18 fF. The model rows come from the real-number model fitted in the same run. Margins are the distance to the limit at the worst corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|
@@ -36,17 +36,17 @@ The figures below come from the clean-clone `.ci/run` of commit 6a2f3bd, which h
 | I/O power at 200 MHz, 5 pF (mW) | reported | 15.6 | 12.7 | 18.4 | 18.9 | |
 | ring period P0 (ns) | | 3.30 | 5.28 | 5.24 | 2.18 | |
 | ring period P7 (ns) | | 3.39 | 5.43 | 5.39 | 2.24 | |
-| ring step against direct step (%) | 5 | 1.69 | 1.21 | 0.69 | 1.63 | 3.31 % (tt) |
+| ring step against direct step (%) | 5 | 1.69 | 1.22 | 0.69 | 1.63 | 3.31 % (tt) |
 | ring start (ns) | 10 | 4.9 | 7.9 | 7.8 | 3.3 | 2.1 ns (ss_hot) |
 | pad below 90 % through self-test and exit (ns) | 0 | 0 | 0 | 0 | 0 | met |
 | first edge after 200 ns idle against a settled edge, codes 0, 56, 63 (LSB) | 0.5 | 0.171 | 0.459 | 0.173 | 0.049 | 0.041 LSB (ss_hot) |
-| spread of the settled edges (LSB) | 0.1 | 0.000007 | 0.00002 | 0.0000004 | 0.000003 | met |
-| co-simulated count against window/(4P) (counts) | 1 | 0.53 | 0.70 | 0.75 | 0.44 | 0.25 counts (ss_cold) |
+| spread of the settled edges (LSB) | 0.1 | 0.000007 | 0.000015 | 0.0000005 | 0.000002 | met |
+| co-simulated count against window/(4P) (counts) | 1 | 0.54 | 0.71 | 0.75 | 0.47 | 0.25 counts (ss_cold) |
 | co-simulation, pad below 90 % while parked (ns) | 0 | 0 | 0 | 0 | 0 | met |
 | co-simulation, failed sequence checks | 0 | 0 | 0 | 0 | 0 | met |
 | smallest step of the 64-code sweep (ps) | at least 0 | 6.00 | | | | 6.00 ps |
 | model against the transistors, worst code and edge (LSB) | 0.5 at tt | 0.207 | | | | 0.29 LSB |
-| model's INL over 64 codes (LSB, stretch) | 1 | 0.11 | 0.16 | not measured | 0.29 | met where measured |
+| model's INL over 64 codes (LSB, stretch) | 1 | 0.11 | 0.16 | 0.51 | 0.29 | 0.49 LSB (ss_cold) |
 | fine-step sigma, 20 mismatch samples (ps, stretch) | 0.5 | 0.47 | 0.89 | 1.00 | 0.27 | met at tt, where it is judged |
 
 The core power row covers the delay cell alone. The self-test logic also draws from vdd, on ref_clk in every mode, and is not included.
@@ -70,11 +70,11 @@ The specification judges the fine DNL on schematic transistors, and the sign-off
 
 The sweep puts the path from pin to pad at 2.37 ns for code 0 at tt, with a mean step of 6.57 ps over the 63 steps, and the model's worst error is 1.36 ps, at code 17. The sweep and the model's pin-mode fit now run at a 10 ps step (see the design notes). The fine, boundary and sweep figures are read from settled edges. The idle bench reads the first edge after 200 ns of idle low and high against settled edges, at codes 0, 56 and 63. The fine-step sigma row is judged at tt, and its figures at the other corners are the standard deviation of the same run's 20 samples there.
 
-The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0073 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 1.95 to 6.3 ns, holds the fastest P0 above (2.18 ns at ff_cold) and the slowest P7 below (5.43 ns at ss_hot), and its lower bound stays above a third of the slowest period (1.81 ns). The lower bound was 2.2 ns until the resized line took P0 at ff_cold below it, which a review of the resized cells found. Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate and the ring clock at 2.0 ns, below the fastest ring period: 1.503 ns of setup slack, 0.112 ns of hold slack and 0 route violations (a `make flow` run after the CI run, which timed the ring clock at 2.2 ns). Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.65 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
+The self-test logic is synthesisable SystemVerilog in `rtl/`, described in `doc/selftest_logic.rst`. Its `logic` command bench synthesises it and runs a self-checking testbench around the real-number model and a reset test in Icarus. In the same run it printed 0 failed checks (logic_bench), 0 outputs unknown after reset on the RTL and on the synthesised netlist (logic_reset), and 0.0072 % as the largest error of a reported ring period (counter_report, limit 1 %). Its plausible period range, 1.95 to 6.3 ns, holds the fastest P0 above (2.18 ns at ff_cold) and the slowest P7 below (5.43 ns at ss_hot), and its lower bound stays above a third of the slowest period (1.81 ns). The lower bound was 2.2 ns until the resized line took P0 at ff_cold below it, which a review of the resized cells found. Its `flow` command bench takes the logic through the stock ORFS flow to detailed routing, timed at the slow and fast Liberty corners with a 5 % derate and the ring clock at 2.0 ns, below the fastest ring period: 1.503 ns of setup slack, 0.112 ns of hold slack and 0 route violations. Its `cosim` command bench runs the same RTL in Icarus inside ngspice (d_cosim) around the whole transistor circuit at the four corners, with a reset during a count and then a complete self-test on a 16-cycle window of a 160 MHz ref_clk. In the same run every count lay within 0.76 counts of the window over four ring periods measured in the same run (cosim_count, limit 1), the pad never left 90 % of vddio while parked (cosim_pad_parked) and none of its sequence checks failed (cosim_sequence). The model is described in `doc/model.rst` and the whole cell in `doc/datasheet.rst`.
 
-The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 23.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the CI run of 6a2f3bd it gave a fine step of 6.28 ps at tt, 10.17 at ss_hot, 10.49 at ss_cold and 4.09 at ff_cold for the line alone on its extracted layout, DRC and LVS passed, and the layout fault was caught (SIGNOFF PASS). Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
+The fine line and its decoder are drawn by `layout/anchron_fine.tcl` (pictured in `doc/anchron_fine_layout.png`, 149.2 by 23.9 um), and every bench simulates the extracted line. Its own configuration, `signoff/anchron_fine.toml`, runs DRC, LVS and extraction, the fine step of the extracted line alone at the four corners (driven by 40 ps edges and loaded by 30 fF), and the planted layout fault. In the CI run of a99424c it gave a fine step of 6.28 ps at tt, 10.17 at ss_hot, 10.49 at ss_cold and 4.09 at ff_cold for the line alone on its extracted layout, DRC and LVS passed, and the layout fault was caught (SIGNOFF PASS). Each extracted stage node carries 13.7 fF of wiring, against the 1.6 fF estimate of the first cut, so the line cells were resized for the extracted load (see the design notes). That configuration cannot include the locked limits, because they set the kind to models, so its corners and its fine-step row are copies of the locked ones.
 
-Four faults are planted, each a patch applied to a copy, and the CI run of 6a2f3bd caught every one: the line cells, the coarse line's dummy cell included, without their keepers (idle_error), tap 4 of the tap mux at one finger against four and six (boundary_step_max; with the earlier two-finger taps, on a patched copy at tt, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
+Four faults are planted, each a patch applied to a copy, and the CI run of a99424c caught every one: the line cells, the coarse line's dummy cell included, without their keepers (idle_error), tap 4 of the tap mux at one finger against four and six (boundary_step_max; with the earlier two-finger taps, on a patched copy at tt, the model bench moved tap 4's boundary offset from -0.24 to 119.6 ps), a self-test exit that raises park_b before pin_en (logic_bench), and a dropped contact in the fine line's layout (LVS).
 
 The crossings of the specification's ranges (sf and fs at -40 C and 125 C, ff at 125 C with 1.08 V) are run outside CI by `make crossings` into `doc/crossings.rst`, now on the present cells. Every printed crossing figure meets its limit. The idle bench at fs_hot still stops with a time step too small at the instant it switches to its long idle step, so that corner has no idle figure, and it stands in `signoff/pending`.
 
@@ -115,20 +115,20 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 6a2f3bd, with an empty HOME, took 94 minutes from start to its last line: 69 minutes for the spec rows of `signoff/anchron.toml`, 24 minutes for its three planted faults and about one minute for `signoff/anchron_fine.toml`. Wall time of each run, one ngspice thread a run, with the KLU solver (from the run folders' file times). Up to three other simulations at a lower priority ran beside its co-simulation and fault runs, so the wall times of those are upper bounds:
+The clean-clone `.ci/run` of commit a99424c, with an empty HOME and no other job on the machine's eight cores, took 62 minutes from start to its last line: 43.5 minutes for the spec rows of `signoff/anchron.toml`, 16.3 minutes for its three planted faults, which sign-off runs side by side on two cores each, and about 1.5 minutes for `signoff/anchron_fine.toml`. Wall time of each run, one ngspice thread a run, with the KLU solver (from the run folders' file times):
 
 | bench | runs in CI | wall time | sum of run times |
 |---|---|---|---|
-| fine | 80 (20 mismatch samples at four corners) and 4 nominal, one transient a run | up to 1.6 min | 106 min |
-| boundary_mc | 40 (10 mismatch samples at four corners), one transient a run | up to 2.7 min | 74 min |
-| cosim | 4 | up to 26.0 min (ff_cold) | 76 min |
-| idle | 4, and 4 more under the planted keeper fault | up to 14.9 min | 58 min |
-| ring | 4 | up to 13.4 min | 50 min |
-| boundary | 4, and 4 more under the planted tap fault | up to 11.9 min | 40 min |
-| model | 4, block runs, fit and the model in Icarus | up to 8.5 min | 28 min |
-| sweep | 1 (tt), with its own block runs and fit, at a 10 ps step | 18.2 min in five processes | |
-| pin | 4 | up to 3.3 min | 13 min |
-| flow | 1 | 8.2 min on two cores | |
-| logic | 1, and 1 more under the planted logic fault | 1.4 min | |
+| fine | 80 (20 mismatch samples at four corners) and 4 nominal, one transient a run | up to 1.3 min | 85 min |
+| boundary_mc | 40 (10 mismatch samples at four corners), one transient a run | up to 2.5 min | 77 min |
+| cosim | 4 | up to 18.3 min (ff_cold) | 55 min |
+| idle | 4, and 4 more under the planted keeper fault | up to 9.3 min | 37 min, and 32 min under the fault |
+| ring | 4 | up to 7.2 min | 27 min |
+| boundary | 4, and 4 more under the planted tap fault | up to 6.3 min | 19 min, and 21 min under the fault |
+| model | 4, block runs, fit and the model in Icarus | up to 4.0 min | 15 min |
+| sweep | 1 (tt), with its own block runs and fit, at a 10 ps step | 10.6 min in five processes (1854 s of CPU) | |
+| pin | 4 | up to 1.7 min | 6.5 min |
+| flow | 1 | 7.8 min on two cores | |
+| logic | 1, and 1 more under the planted logic fault | 1.0 min | |
 
-The fine and boundary_mc benches now run each sample's codes in one transient, which took the fine bench's summed run time from 237 minutes (the CI run of 336b813, beside other jobs) to 106. The run is still about three times the 30 minutes that the project aims at. Its longest single runs, the co-simulation at ff_cold (26 minutes, the fastest ring and so the most edges in its fixed window) and the idle runs under the keeper fault, set the floor, and the mismatch runs set most of the CPU. The `minutes` of the sweep is 30 and of the co-simulation 60.
+The nominal benches simulate the fine line with its parallel fingers merged (design notes, Fingers of the extracted line), which cut their CPU time by 38 to 54 % in the runs of that note, and the mismatch benches keep every finger. Before that, the clean-clone run of 6a2f3bd took 94 minutes beside other jobs, and CI stopped the run of 8465b8a, with the same benches, at its limit of 7200 s, in the planted faults. The run is still about twice the 30 minutes that the project aims at. The mismatch runs set most of the CPU, the co-simulation at ff_cold (the fastest ring and so the most edges in its fixed window) is the longest single run, and the keeper fault's four idle runs on two cores set the faults' time. The `minutes` of the sweep is 30 and of the co-simulation 60.
