@@ -207,7 +207,7 @@ The nominal fine step stays between 4.1 and 10.5 ps over the corners (CI run). T
 
    Fine step against temperature, at each corner's own supplies. Filled circles are the fine testbench (CI run), in which the extracted fine line and decoder are driven through schematic stages and loaded as at the top level. Open squares are the model's fitted stage delays (CI run). The dashed lines are the specification's limits.
 
-Every die has its own mismatch, so the fine step, its DNL and the coarse boundaries vary from die to die. The Results give each sampled figure as the range of its samples with their mean and sigma beside it. Each pad edge is delayed on its own, so the DNL and the boundary steps are also given for the rising and the falling edge alone, each against the die's mean LSB. On the nominal circuit the two edges' fine steps agree within 3 % at ss_cold, and every coarse boundary lies within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold. Untrimmed, the fine step exceeds 12 ps on about one die in twenty at the slow corners, the single-edge DNL exceeds 0.6 LSB on about two dies in five at ss_cold, and the coarse boundary is not monotonic on every die (Open items). The design notes give the mismatch budget by part.
+Every die has its own mismatch, so the fine step, its DNL and the coarse boundaries vary from die to die. The Results give each sampled figure as the range of its samples with their mean and sigma beside it. Each pad edge is delayed on its own, so the DNL and the boundary steps are also given for the rising and the falling edge alone, each against the die's mean LSB. On the nominal circuit the two edges' fine steps agree within 3 % at ss_cold, and every coarse boundary lies within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.27 LSB at ss_cold. Untrimmed, the fine step exceeds 12 ps on about one die in twenty at the slow corners, the single-edge DNL exceeds 0.6 LSB on about two dies in five at ss_cold, and the coarse boundary is not monotonic on every die (Open items). The design notes give the mismatch budget by part.
 
 The delay must not depend on how long in has been still. The idle testbench settles the cell at 200 MHz, holds in low for 200 ns and high for 200 ns, and compares the first pad edge after each idle with a settled edge of the same sense, at codes 0, 56 and 63.
 
@@ -505,7 +505,7 @@ The figures below come from the clean-clone ``.ci/run`` of commit a99424c, whose
 
 The core power row covers the delay cell alone. The self-test logic also draws from vdd, on ref_clk in every mode, and is not included.
 
-Every sampled figure is given as the range of its samples, with their mean and sigma in parentheses. The boundary rows use a short bench at codes 0, 7, 8, 15 and 16, whose ten samples at ff_cold had not all run.
+Every sampled figure is given as the range of its samples, with their mean and sigma in parentheses. The boundary rows use a short bench at codes 0, 7, 8, 15 and 16 (the 7 to 8 step and the nominal circuit's smallest step, 15 to 16), with ten samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -570,7 +570,7 @@ The items below are still open, and no release is cut while they are.
 - The coarse boundary steps leave the window of 0.2 to 1.8 LSB on some of ten mismatch samples at every corner, and single-edge steps go negative, so the delay of one edge is not monotonic on every die. The fine line's own mismatch sets most of it, and the cure is a calibrated mode with a per-pin trim table.
 - On schematic transistors, as the specification judges it, the fine DNL reaches 0.665 LSB on one of 20 samples at ss_cold. On the extracted line the CI run's 20 samples stay at 0.49 LSB, and other draws of samples exceed 0.6 LSB on some dies at ss_cold (20 samples of another draw, run outside the repository with the extracted line loaded as at the top level), so the row is unmet on either view.
 - The coarse line and the tap mux are schematics with estimated wire loads, and the boundary rows must hold again once they are drawn.
-- The A-to-B lag of the coarse line at t0 and t1 reaches 0.51 LSB (tt), against the design's aim of 0.2 LSB. Every boundary step of the nominal circuit stays within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.28 LSB at ss_cold.
+- The A-to-B lag of the coarse line at t0 and t1 reaches 0.51 LSB (tt), against the design's aim of 0.2 LSB. Every boundary step of the nominal circuit stays within 0.07 LSB of the others at tt, ss_hot and ff_cold and within 0.27 LSB at ss_cold.
 - The idle testbench at the fs_hot crossing stops with a time step too small, so that crossing has no idle figure.
 - Below the minimum pulse width of 2.5 ns the delay depends on the data (3.3 LSB of spread at 1.25 ns per bit, ss_hot).
 
