@@ -115,7 +115,7 @@ The tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys 0.69 with 
 
 ## CI time
 
-The clean-clone `.ci/run` of commit a99424c, with an empty HOME and no other job on the machine's eight cores, took 62 minutes from start to its last line: 43.5 minutes for the spec rows of `signoff/anchron.toml`, 16.3 minutes for its three planted faults, which sign-off runs side by side on two cores each, and about 1.5 minutes for `signoff/anchron_fine.toml`. Wall time of each run, one ngspice thread a run, with the KLU solver (from the run folders' file times):
+The clean-clone `.ci/run` of commit a99424c, with an empty HOME and no other job on the machine's eight cores, took 62 minutes from start to its last line: 43.5 minutes for the spec rows of `signoff/anchron.toml`, 16.3 minutes for its three planted faults, which sign-off runs side by side on two cores each, and about 1.5 minutes for `signoff/anchron_fine.toml`. The clean-clone run of 599b52f, which changes documents alone, gave the same figures in 74 minutes (55.4 for the spec rows, 16.9 for the faults) on the same machine, whose speed differed between the two runs (the fine bench summed 85 and 119 minutes of run time). Wall time of each run of a99424c, one ngspice thread a run, with the KLU solver (from the run folders' file times):
 
 | bench | runs in CI | wall time | sum of run times |
 |---|---|---|---|
