@@ -12,8 +12,9 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
 
-# a lone device sets the mismatch of its own gate, which a merged one would share
-MISMATCH = re.compile(r"(?im)^\s*\.lib\s.*_mm\s*$")
+# a lone device sets the mismatch of its own gate, which a merged one would share; the
+# kit's corner libraries name their mismatch sections mos_tt_mismatch, res_typ_mismatch ...
+MISMATCH = re.compile(r"(?im)^\s*\.lib\s.*_mismatch\s*$")
 
 
 def value(text):

@@ -84,7 +84,10 @@ def test_missing_cell_and_garbled_device_fail():
 def test_mismatch_header_keeps_every_finger(tmp_path):
     netlist = CASES / "fingers_cell.spice"
     header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt_mm\n.temp 25\n")
+    # the lines that sign-off writes for a mismatch sample, and for the nominal corner
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.temp 25\n")
+    assert fingers.nominal_netlist(header, netlist, tmp_path) == netlist
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs_mismatch\n")
     assert fingers.nominal_netlist(header, netlist, tmp_path) == netlist
     header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.temp 25\n")
     merged = fingers.nominal_netlist(header, netlist, tmp_path)
