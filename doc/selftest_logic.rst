@@ -290,7 +290,7 @@ The clean-clone CI run of commit a99424c gave the figures below at the four corn
      - 1043
      -
 
-The periods are 0.1 to 0.5 % longer than those of the ring bench in the same run (3.302 and 3.391 ns at tt). XSPICE lowers the transient's truncation tolerance trtol from 7 to 1 once an A device is present, and the bench keeps that with a 200 ps largest step. On the ring bench alone at tt, with the cells before the last resize (CI run of 2205693), those settings put P0 at 3.668 ns, against 3.648 ns at the ring bench's own 10 ps step with trtol 7. With trtol 7 and a 200 ps step the ring came out 9 % slow and the slow corners' counts fell below the plausible bound (see the design notes).
+The periods are 0.1 to 0.5 % longer than those of the ring bench in the same run (3.302 and 3.391 ns at tt). XSPICE lowers the transient's truncation tolerance trtol from 7 to 1 once an A device is present, and the bench keeps that with a 200 ps largest step. On the ring bench's deck alone at tt, with the cells before the last resize, those settings put P0 at 3.668 ns (ngspice outside the repository), against 3.648 ns at the ring bench's own 10 ps step with trtol 7 (CI run of 2205693). With trtol 7 and a 200 ps step the ring came out 9 % slow and the slow corners' counts fell below the plausible bound (see the design notes).
 
 Flow
 ----
